@@ -1,0 +1,51 @@
+# polar_pa build and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := pa_unit carrier_buf casc_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build full sweep test pytest signoff generated clean
+
+all: full
+
+build: $(NETLISTS) build/therm_dec.vvp generated
+
+# xschem needs its folder under HOME, and undo in memory when many start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.log)"; exit 1; }
+
+build/therm_dec.vvp: rtl/therm_dec.sv
+	@mkdir -p build
+	iverilog -g2012 -s therm_dec_cosim -o $@ $<
+
+# committed files written by tools, rebuilt and compared
+generated:
+	@mkdir -p build/generated
+	$(PYTHON) tools/array_map.py --netlist build/generated/pa_array.spice
+	diff -u spice/pa_array.spice build/generated/pa_array.spice
+
+full: build
+	signoff sim signoff/polar_pa.toml full --corner tt
+
+sweep: build
+	signoff sim signoff/polar_pa.toml sweep --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

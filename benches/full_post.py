@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Figures of the full-code bench from its raw file."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from polar_pa import array, measure, raw  # noqa: E402
+
+CARRIER_HZ = 2.44e9
+CLOCK_S = 8 / CARRIER_HZ
+PROBE = "xpa.xarray.xr0c0"
+
+# Windows in clocks: the enables follow a code one clock after the edge that samples it
+FULL_WINDOW = (5, 6)
+HALF_WINDOW = (6.5, 7)
+FULL_HALF_WINDOW = (5.5, 6)
+STEP_62_EDGE = 2
+CODE_62_WINDOW = (3, 4)
+
+
+def check_enables(time, vectors, start, stop):
+    """The decoder must really have switched every cell on in the window, and off again at the end."""
+    supply = raw.vector(vectors, "v(supply)")
+    for name in ("v(xpa.en1)", "v(xpa.en63)"):
+        enable = raw.vector(vectors, name)
+        if measure.mean(time, enable, start, stop) < 0.9 * measure.mean(time, supply, start, stop):
+            raise measure.MeasureError(f"{name} is not high at code 63; did the decoder run?")
+        if enable[-1] > 0.1 * supply[-1]:
+            raise measure.MeasureError(f"{name} is still high after the return to code 0")
+
+
+def phase_against_carrier(time, vectors, window):
+    start, stop = (edge * CLOCK_S for edge in window)
+    cycles = round((stop - start) * CARRIER_HZ)
+    _, output = measure.fundamental(time, raw.vector(vectors, "v(rf_out)"), CARRIER_HZ, start, cycles)
+    _, carrier = measure.fundamental(time, raw.vector(vectors, "v(lo_p)"), CARRIER_HZ, start, cycles)
+    return measure.phase_difference(output, carrier)
+
+
+def timing(time, vectors):
+    """AM-PM from code 63 to 32, and the envelope and carrier delays that the baseband must align."""
+    ampm = abs(measure.phase_difference(phase_against_carrier(time, vectors, HALF_WINDOW),
+                                        phase_against_carrier(time, vectors, FULL_HALF_WINDOW)))
+
+    # envelope: clk edge that loads code 62 into the enables, to half of the code-62 amplitude
+    output = raw.vector(vectors, "v(rf_out)")
+    half = raw.vector(vectors, "v(supply)")[0] / 2
+    edge = STEP_62_EDGE * CLOCK_S
+    clock = measure.crossings(time, raw.vector(vectors, "v(clk)"), half, True, edge - CLOCK_S / 4, edge + CLOCK_S / 4)
+    if len(clock) != 1:
+        raise measure.MeasureError(f"found {len(clock)} rising clk edges near {edge:.4g} s")
+    start, stop = (edge * CLOCK_S for edge in CODE_62_WINDOW)
+    settled, _ = measure.fundamental(time, output, CARRIER_HZ, start, round((stop - start) * CARRIER_HZ))
+    envelope = measure.settling_time(time, output, CARRIER_HZ, clock[0], stop, settled / 2) - clock[0]
+
+    # carrier: lo_p to the switch gate, then the gate to rf_out by phase
+    start, stop = (edge * CLOCK_S for edge in FULL_WINDOW)
+    carrier_edges = measure.crossings(time, raw.vector(vectors, "v(lo_p)"), half, True, start, stop - 1 / CARRIER_HZ)
+    gate = raw.vector(vectors, f"v({PROBE}.gatep)")
+    gate_edges = measure.crossings(time, gate, half, True, start, stop)
+    if not carrier_edges or not gate_edges:
+        raise measure.MeasureError("no carrier or gate edges at code 63")
+    lags = [min(moment for moment in gate_edges if moment > carrier) - carrier for carrier in carrier_edges
+            if any(moment > carrier for moment in gate_edges)]
+    cycles = round((stop - start) * CARRIER_HZ)
+    _, gate_phase = measure.fundamental(time, gate, CARRIER_HZ, start, cycles)
+    _, output_phase = measure.fundamental(time, output, CARRIER_HZ, start, cycles)
+    network = measure.delay_from_phase(measure.phase_difference(output_phase, gate_phase), CARRIER_HZ)
+    carrier = sum(lags) / len(lags) + network
+    return {
+        "ampm_32_63_deg": ampm,
+        "envelope_delay_ps": 1e12 * envelope,
+        "carrier_delay_ps": 1e12 * carrier,
+    }
+
+
+def figures(vectors):
+    time = raw.vector(vectors, "time")
+    start, stop = (edge * CLOCK_S for edge in FULL_WINDOW)
+    check_enables(time, vectors, start, stop)
+    cycles = round((stop - start) * CARRIER_HZ)
+    amplitude, _ = measure.fundamental(time, raw.vector(vectors, "v(rf_out)"), CARRIER_HZ, start, cycles)
+    pout_w = amplitude**2 / (2 * measure.LOAD_OHM)
+
+    # DC power, sources deliver negative current
+    drain_w = -measure.mean(time, raw.vector(vectors, "v(supply_pa)") * raw.vector(vectors, "i(vsupply_pa)"), start, stop)
+    core_w = -measure.mean(time, raw.vector(vectors, "v(supply)") * raw.vector(vectors, "i(vsupply)"), start, stop)
+    if drain_w <= 0:
+        raise measure.MeasureError(f"the drain supply delivers {drain_w} W")
+
+    # device stress over the whole sequence
+    drains = {"p": raw.vector(vectors, "v(xpa.xarray.dpcell)"), "n": raw.vector(vectors, "v(xpa.xarray.dncell)")}
+    ground = raw.vector(vectors, "v(xpa.xarray.vsscell)")
+    cascode, switch = [], []
+    for cell in array.cells():
+        for side, drain in drains.items():
+            source = raw.vector(vectors, f"v({cell}.source{side})")
+            gate = raw.vector(vectors, f"v({cell}.gate{side})")
+            cascode.append((drain, source))
+            switch += [(gate, ground), (source, ground), (gate, source)]
+    return {
+        **timing(time, vectors),
+        "pout_dbm": measure.power_dbm(amplitude),
+        "de_pct": 100 * pout_w / drain_w,
+        "pdc_total_mw": 1e3 * (drain_w + core_w),
+        "pdc_drain_mw": 1e3 * drain_w,
+        "hv_vds_max_v": measure.largest_difference(time, cascode),
+        "lv_v_max_v": measure.largest_difference(time, switch),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("raw", nargs="?", help="default: full.raw in $SIGNOFF_DIR")
+    args = parser.parse_args()
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", ""), "full.raw")
+    try:
+        log = Path(path).with_name("run.log")
+        if log.exists() and "Unable to open" in log.read_text(errors="replace"):
+            raise measure.MeasureError(f"{log}: the decoder's compiled RTL was not found")
+        values = figures(raw.read(path))
+    except (OSError, raw.RawError, measure.MeasureError) as error:
+        print(f"full_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

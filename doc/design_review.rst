@@ -1,0 +1,123 @@
+Design review of polar_pa
+=========================
+
+The plan was broken on paper before any circuit was drawn, by reviewers who saw only the
+specification and the plan. Nine faults came out of the first pass and three cases out of a
+second reading. The tables below keep each one with the run that now covers it. A run named
+here is a bench of ``signoff/polar_pa.toml``, and its latest figures are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cascode headroom at ss, 1.14 V, -20 C. Sized for 200 ohm at tt, R_u reaches 340 to
+       380 ohm there, full-code output falls to about 12.9 dBm and AM-PM to 9 to 10 deg.
+     - high
+     - R_u is sized at the slow corner. The cascode is 60 um at L = 0.45 um and the switch
+       16 um, which gives 159 ohm at ss -20 C, 204 ohm at ss 85 C and 131 ohm at tt in a DC
+       run of one cell side.
+     - ``full`` at every corner and both temperature ends (pout_full, de_full); ``sweep`` at
+       every corner (ampm, function).
+   * - 2
+     - Even mode. With a fixed half-winding coupling the even-mode resonance wanders and the
+       drains lift off before each edge.
+     - high
+     - The even-mode inductance is a parameter of pa_xfmr, set on the transistor array
+       (half-winding coupling 0.12). The drain waveform at full code is plotted in the
+       datasheet.
+     - ``full`` (pout_dbm, de_pct); drain plot ``doc/drain_full_code.png`` from the ``full``
+       run at tt.
+   * - 3
+     - Sweep segments started from reset with no lead-in and ended on their last edge, so
+       the last code never reached the cells and four boundaries read as falls.
+     - high
+     - Each segment holds the code before its first for two clocks and runs one clock past
+       its last. Codes change on the falling clk edge. reltol is 1e-4.
+     - ``sweep`` (function_typ, function); ``tests/test_benches.py`` checks the schedule.
+   * - 4
+     - Switch voltage at ff. The NAND edge kicks the switch gate through the driver, and
+       vdd rings after the 0 to 62 step.
+     - medium
+     - Each NAND device is at most a third of the matching driver device, vdd carries
+       400 pF, and the benches feed the supplies through 1 nH and 0.1 ohm.
+     - ``full`` at every corner and both temperature ends (stress_lv).
+   * - 5
+     - Cascode voltage at ff, -20 C. Bounce on vdd_pa after the 0 to 62 step adds to a
+       drain peak already near 3.7 V.
+     - medium
+     - 147 pF of centre-tap decoupling, 110 pF of it damped by 3 ohm of rsil. The
+       supplies are fed through 1 nH and 0.1 ohm.
+     - ``full`` at every corner and both temperature ends (stress_hv).
+   * - 6
+     - Output budget landed on 14.0 dBm and left out the coil DC drop, the top of the drain
+       capacitance range and ss at 85 C.
+     - high
+     - Secondary tuning with L2 = 0.57 nH, and the budget carried to ss at 85 C.
+     - ``full`` at every corner and both temperature ends (pout_full_typ, pout_full).
+   * - 7
+     - CI time. Faults that rerun a long model bench at three corners push CI past its
+       aim.
+     - medium
+     - Segments and codes run side by side, and circuit faults aim at short rows.
+     - CI wall time in the README. The planted faults are not built yet.
+   * - 8
+     - Sweep cost over the default run limit.
+     - medium
+     - minutes = 60 on the sweep, segments side by side.
+     - ``sweep`` run times in the CI log and the README.
+   * - 9
+     - AM-PM margin at slow against 8 deg.
+     - medium
+     - AM-PM is budgeted at slow, the drain wires stay small, and the switch takes the
+       extra width.
+     - ``sweep`` at slow (ampm); ``full`` at both temperature ends (ampm_32_63).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Capacitance-only extraction leaves out the wiring loss that the output budget counts.
+       At code 63 a cell side is only about 2 ohm, so 0.5 ohm of bus and ground grid costs
+       about 0.15 dB and flatters efficiency.
+     - medium
+     - The array netlist carries the bus and grid resistance as kit Rparasitic elements
+       (0.3 ohm on each drain bus, 0.15 ohm of ground grid), so ``full`` and ``sweep``
+       already pay for it on the schematic. The extracted netlist must add the series
+       resistance of dp, dn, vss and the carrier tree from the drawn geometry.
+     - ``full`` and ``sweep`` on the schematic. The extracted part waits for the layout and
+       is on the pending list.
+   * - 11
+     - AM-PM at ss and 85 C, where the sweep does not run. R_u near 220 ohm there scales the
+       7 deg of the cold corner to about 8.6 deg.
+     - high
+     - ``full`` holds code 32 after code 63 and prints the phase step between them, and a
+       project row holds it to 8 deg at both temperature ends of every corner.
+     - ``full`` (row ampm_32_63).
+   * - 12
+     - The delay from amplitude code to envelope was not defined for the user nor measured,
+       and the decoder view had no flop delay. A wrong guess of one clock costs about 2 dB of
+       EVM margin.
+     - medium
+     - The enables change on the rising clk edge one clock after the edge that samples the
+       code, and the decoder view carries the kit flop's clock-to-Q. ``full`` measures the
+       envelope delay from that edge and the carrier delay from lo_p to rf_out at each
+       corner. Applying the remaining skew in the EVM model waits for the model.
+     - ``full`` (envelope_delay_ps, carrier_delay_ps). The model is on the pending list.

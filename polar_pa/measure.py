@@ -1,0 +1,142 @@
+"""Figures of the RF-DAC taken from transient waveforms."""
+
+import math
+
+import numpy as np
+
+LOAD_OHM = 50.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _window(time, start, stop):
+    if not (np.all(np.isfinite([start, stop])) and stop > start):
+        raise MeasureError(f"an empty window from {start} to {stop}")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+
+
+def mean(time, values, start, stop):
+    """Time average over [start, stop], trapezoidal on the simulator's own points."""
+    _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, values)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def fundamental(time, values, frequency, start, cycles, points_per_cycle=256):
+    """Amplitude and phase (degrees, cosine reference at t = 0) of the component at frequency over whole cycles."""
+    if cycles < 1 or frequency <= 0:
+        raise MeasureError("a fundamental needs at least one whole cycle")
+    stop = start + cycles / frequency
+    _window(time, start, stop)
+    count = int(cycles * points_per_cycle)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    samples = np.interp(grid, time, values)
+    phasor = 2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+    return float(abs(phasor)), float(math.degrees(math.atan2(phasor.imag, phasor.real)))
+
+
+def power_dbm(amplitude, load=LOAD_OHM):
+    if amplitude <= 0:
+        raise MeasureError(f"no output (amplitude {amplitude})")
+    return 10.0 * math.log10(amplitude**2 / (2.0 * load) / 1e-3)
+
+
+def phase_difference(phase, reference):
+    """phase - reference, wrapped into (-180, 180]."""
+    difference = (phase - reference) % 360.0
+    return difference - 360.0 if difference > 180.0 else difference
+
+
+def rising_steps(amplitudes):
+    """How many steps from each code to the next raise the amplitude."""
+    values = np.asarray(amplitudes, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("a code sweep needs two or more finite amplitudes")
+    return int(np.sum(np.diff(values) > 0))
+
+
+def spread_deg(phases):
+    """Peak-to-peak of a set of phases, taken about their circular mean so that a wrap at 180 degrees does not count."""
+    values = np.asarray(phases, dtype=float)
+    if values.size < 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite phases")
+    centre = math.degrees(math.atan2(np.mean(np.sin(np.radians(values))), np.mean(np.cos(np.radians(values)))))
+    offsets = [phase_difference(value, centre) for value in values]
+    return float(max(offsets) - min(offsets))
+
+
+def backoff_code(powers_dbm, full_code, backoff_db=6.0):
+    """The code whose output power lies nearest backoff_db under the full code's; the lower code wins a tie."""
+    full = powers_dbm[full_code]
+    candidates = sorted(code for code in powers_dbm if code != full_code)
+    if not candidates:
+        raise MeasureError("no codes besides the full code")
+    return min(candidates, key=lambda code: (abs(powers_dbm[code] - (full - backoff_db)), code))
+
+
+def largest_difference(time, pairs, start=None, stop=None):
+    """The largest |a - b| over every pair of waveforms and every point in [start, stop]."""
+    if not pairs:
+        raise MeasureError("no waveforms to compare")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    worst = 0.0
+    for first, second in pairs:
+        worst = max(worst, float(np.max(np.abs(first[inside] - second[inside]))))
+    return worst
+
+
+def crossings(time, values, level, rising=True, start=None, stop=None):
+    """Times where values cross level in the given direction, linearly interpolated."""
+    above = values > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    found = []
+    for index in edges:
+        t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if (start is None or moment >= start) and (stop is None or moment <= stop):
+            found.append(float(moment))
+    return found
+
+
+def envelope(time, values, frequency, moments, points_per_cycle=64):
+    """Amplitude of the component at frequency over one cycle centred on each moment."""
+    period = 1.0 / frequency
+    offsets = (np.arange(points_per_cycle) + 0.5) / points_per_cycle * period - period / 2
+    result = []
+    for moment in moments:
+        grid = moment + offsets
+        if grid[0] < time[0] or grid[-1] > time[-1]:
+            raise MeasureError(f"an envelope point at {moment:.4g} s needs a cycle outside the run")
+        samples = np.interp(grid, time, values)
+        result.append(abs(2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))))
+    return np.array(result)
+
+
+def settling_time(time, values, frequency, start, stop, target, step=5e-12):
+    """First moment after start at which the one-cycle envelope reaches target."""
+    moments = np.arange(start, stop, step)
+    levels = envelope(time, values, frequency, moments)
+    reached = np.flatnonzero(levels >= target)
+    if reached.size == 0:
+        raise MeasureError(f"the envelope never reaches {target:.4g} between {start:.4g} and {stop:.4g} s")
+    index = reached[0]
+    if index == 0:
+        raise MeasureError("the envelope is already at its target at the start of the search")
+    fraction = (target - levels[index - 1]) / (levels[index] - levels[index - 1])
+    return float(moments[index - 1] + fraction * step)
+
+
+def delay_from_phase(phase_deg, frequency):
+    """A lag in (-360, 0] degrees as a positive delay within one period."""
+    lag = (-phase_deg) % 360.0
+    return lag / 360.0 / frequency

@@ -1,0 +1,142 @@
+import math
+
+import numpy as np
+import pytest
+
+import full_post
+import sweep
+from polar_pa import array, measure
+
+F0 = 2.44e9
+
+
+def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, gate_ps=250, network_ps=60,
+                 envelope_ps=300, ampm_deg=5.0):
+    clock = 8 / F0
+    time = np.linspace(0, 8 * clock, 8 * 8 * 400 + 1)
+    quiet = np.zeros_like(time)
+    square = lambda delay, frequency: vdd * (np.mod((time - delay) * frequency, 1.0) < 0.5)
+    level = np.where(time > 2 * clock + envelope_ps * 1e-12, 1.5, 0.0)
+    level = np.where(time > 4 * clock, amplitude, level)
+    level = np.where(time > 6 * clock, 1.0, level)
+    level = np.where(time > 7 * clock, 0.0, level)
+    shift = np.where((time > 6 * clock) & (time < 7 * clock), np.radians(ampm_deg), 0.0)
+    lag = 2 * math.pi * F0 * (gate_ps + network_ps) * 1e-12
+    vectors = {
+        "time": time,
+        "v(clk)": square(0.0, F0 / 8),
+        "v(lo_p)": square(0.0, F0),
+        "v(rf_out)": level * np.cos(2 * math.pi * F0 * time - math.pi / 2 - lag + shift),
+        "v(supply_pa)": np.full_like(time, vdd),
+        "i(vsupply_pa)": np.full_like(time, -drain_amps),
+        "v(supply)": np.full_like(time, vdd),
+        "i(vsupply)": np.full_like(time, -core_amps),
+        "v(xpa.xarray.dpcell)": 1.2 + 1.0 * np.sin(2 * math.pi * F0 * time),
+        "v(xpa.xarray.dncell)": 1.2 - 1.0 * np.sin(2 * math.pi * F0 * time),
+        "v(xpa.xarray.vsscell)": quiet,
+        "v(xpa.en1)": np.where(time < 7.2 * clock, vdd, 0.0),
+        "v(xpa.en63)": np.where((time > 4.2 * clock) & (time < 6.2 * clock), vdd, 0.0),
+    }
+    for cell in array.cells():
+        for side in "pn":
+            vectors[f"v({cell}.gate{side})"] = quiet + 1.0
+            vectors[f"v({cell}.source{side})"] = quiet + 0.3
+    vectors["v(xpa.xarray.xr0c0.gatep)"] = square(gate_ps * 1e-12, F0)
+    return vectors
+
+
+def test_full_figures_from_known_waveforms():
+    found = full_post.figures(full_vectors())
+    pout_w = 1.6**2 / 100
+    assert found["pout_dbm"] == pytest.approx(10 * math.log10(pout_w / 1e-3), abs=0.01)
+    assert found["de_pct"] == pytest.approx(100 * pout_w / (1.2 * 0.04), rel=1e-3)
+    assert found["pdc_total_mw"] == pytest.approx(1e3 * 1.2 * 0.07, rel=1e-3)
+    assert found["hv_vds_max_v"] == pytest.approx(2.2 - 0.3, abs=1e-3)
+    assert found["lv_v_max_v"] == pytest.approx(1.2, abs=1e-3)
+    assert found["ampm_32_63_deg"] == pytest.approx(5.0, abs=0.2)
+    assert found["envelope_delay_ps"] == pytest.approx(300, abs=8)
+    assert found["carrier_delay_ps"] == pytest.approx(310, abs=5)
+
+
+def test_full_timing_follows_each_delay_and_the_sign_of_the_phase():
+    late = full_post.figures(full_vectors(gate_ps=150, network_ps=130, envelope_ps=600, ampm_deg=-7.0))
+    assert late["carrier_delay_ps"] == pytest.approx(280, abs=5)
+    assert late["envelope_delay_ps"] == pytest.approx(600, abs=8)
+    assert late["ampm_32_63_deg"] == pytest.approx(7.0, abs=0.2)
+
+
+@pytest.mark.parametrize("side, other", [("p", "n"), ("n", "p")])
+def test_full_stress_finds_the_worst_cell_on_either_side(side, other):
+    vectors = full_vectors()
+    cell = array.cells()[37]
+    vectors[f"v({cell}.source{side})"] = vectors[f"v({cell}.source{side})"] - 0.5
+    vectors[f"v({cell}.gate{other})"] = vectors[f"v({cell}.gate{other})"] + 0.31
+    found = full_post.figures(vectors)
+    assert found["hv_vds_max_v"] == pytest.approx(2.2 - (0.3 - 0.5), abs=1e-3)
+    assert found["lv_v_max_v"] == pytest.approx(1.31, abs=1e-3)
+    vectors[f"v({array.cells()[3]}.source{other})"] = vectors[f"v({array.cells()[3]}.source{other})"] + 1.1
+    assert full_post.figures(vectors)["lv_v_max_v"] == pytest.approx(1.4, abs=1e-3)
+
+
+def test_full_fails_without_a_node_or_with_no_drain_power():
+    vectors = full_vectors()
+    del vectors[f"v({array.cells()[5]}.gaten)"]
+    with pytest.raises(Exception, match="gaten"):
+        full_post.figures(vectors)
+    with pytest.raises(measure.MeasureError):
+        full_post.figures(full_vectors(drain_amps=0.0))
+
+
+def test_sweep_schedule_presents_codes_on_falling_edges():
+    changes, windows, end = sweep.schedule(8, 15)
+    clock = sweep.CLOCK_S
+    assert changes[0] == (0.0, 7)
+    assert changes[1][0] == pytest.approx(2.5 * clock) and changes[1][1] == 8
+    assert changes[-1][0] == pytest.approx(9.5 * clock) and changes[-1][1] == 15
+    assert windows[8] == pytest.approx(5 * clock - 4 / F0)
+    assert windows[7] == pytest.approx(4 * clock - 4 / F0)
+    assert windows[15] + 4 / F0 == pytest.approx(end - 20e-12)
+
+
+def test_sweep_bit_source_levels():
+    changes = [(0.0, 5), (1e-9, 6)]
+    text = sweep.bit_source(0, changes)
+    assert text.startswith("vcode0 code0_source 0 pwl(0 {vdd*1}")
+    assert "{vdd*0})" in text.split("\n")[0]
+    assert sweep.bit_source(2, changes).count("{vdd*1}") == 1
+
+
+def sweep_codes(amplitude, phase=lambda code: 0.0, drain=lambda code: 0.05):
+    return {code: (amplitude(code), phase(code), drain(code)) for code in range(64)}
+
+
+def test_sweep_summary_of_a_linear_dac():
+    per_code = sweep_codes(lambda code: 0.03 * code + 1e-4)
+    found = sweep.summary(per_code)
+    assert found["rising_steps"] == 63
+    assert found["backoff_code"] == 32
+    amplitude = 0.03 * 32 + 1e-4
+    assert found["de_backoff_pct"] == pytest.approx(100 * amplitude**2 / 100 / 0.05, rel=1e-6)
+    assert found["ampm_deg"] == pytest.approx(0.0)
+
+
+def test_sweep_summary_counts_a_fall_and_the_phase_spread():
+    per_code = sweep_codes(lambda code: 0.03 * code + 1e-4 - 0.04 * (code == 40), phase=lambda code: 0.1 * (code - 32))
+    found = sweep.summary(per_code)
+    assert found["rising_steps"] == 62
+    assert found["ampm_deg"] == pytest.approx(3.1)
+    missing = sweep_codes(lambda code: 0.03 * code + 1e-4)
+    del missing[17]
+    with pytest.raises(measure.MeasureError):
+        sweep.summary(missing)
+
+
+def test_full_fails_when_the_decoder_did_not_switch():
+    vectors = full_vectors()
+    vectors["v(xpa.en63)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="en63"):
+        full_post.figures(vectors)
+    vectors = full_vectors()
+    vectors["v(xpa.en1)"] = np.full_like(vectors["time"], 1.2)
+    with pytest.raises(measure.MeasureError, match="still high"):
+        full_post.figures(vectors)

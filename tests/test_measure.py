@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from polar_pa import measure
+
+F0 = 2.44e9
+
+
+def uneven_time(stop, points=4000, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, points)
+    return np.concatenate(([0.0], np.cumsum(steps) / np.sum(steps) * stop))
+
+
+def test_fundamental_amplitude_and_phase():
+    time = uneven_time(8 / F0)
+    wave = 0.7 * np.cos(2 * math.pi * F0 * time + math.radians(30)) + 0.2 * np.cos(4 * math.pi * F0 * time) + 0.05
+    amplitude, phase = measure.fundamental(time, wave, F0, 2 / F0, 4)
+    assert amplitude == pytest.approx(0.7, rel=2e-3)
+    assert phase == pytest.approx(30, abs=0.3)
+
+
+def test_fundamental_sign_of_a_delay():
+    time = uneven_time(8 / F0)
+    late = np.cos(2 * math.pi * F0 * (time - 0.1 / F0))
+    _, phase = measure.fundamental(time, late, F0, 1 / F0, 4)
+    assert phase == pytest.approx(-36, abs=0.3)
+
+
+def test_window_outside_the_run_fails():
+    time = uneven_time(4 / F0)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental(time, np.sin(time), F0, 1 / F0, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, time, 2 / F0, 1 / F0)
+
+
+def test_mean_of_a_ramp_and_a_step():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.mean(time, time, 0.0, 2.0) == pytest.approx(1.0)
+    step = np.array([0.0, 0.0, 2.0, 2.0])
+    assert measure.mean(time, step, 2.0, 3.0) == pytest.approx(2.0)
+
+
+def test_power_of_one_volt_into_fifty_ohm():
+    assert measure.power_dbm(1.0) == pytest.approx(10.0)
+    assert measure.power_dbm(2.0) - measure.power_dbm(1.0) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.power_dbm(0.0)
+
+
+def test_phase_difference_wraps_and_keeps_sign():
+    assert measure.phase_difference(10, 30) == pytest.approx(-20)
+    assert measure.phase_difference(30, 10) == pytest.approx(20)
+    assert measure.phase_difference(170, -170) == pytest.approx(-20)
+    assert measure.phase_difference(-170, 170) == pytest.approx(20)
+
+
+def test_rising_steps_in_both_orders():
+    assert measure.rising_steps([0.1, 0.2, 0.2, 0.3, 0.25]) == 2
+    assert measure.rising_steps([0.25, 0.3, 0.2, 0.2, 0.1]) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.rising_steps([0.1, float("nan"), 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.rising_steps([0.1])
+
+
+def test_spread_across_the_wrap():
+    assert measure.spread_deg([179.0, -179.0]) == pytest.approx(2.0)
+    assert measure.spread_deg([-179.0, 179.0]) == pytest.approx(2.0)
+    assert measure.spread_deg([10.0, 20.0, 15.0]) == pytest.approx(10.0)
+    assert measure.spread_deg([15.0, 10.0, 20.0]) == pytest.approx(10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_deg([])
+
+
+def test_backoff_code_picks_the_nearest_power():
+    powers = {63: 14.0, 30: 8.3, 31: 7.9, 32: 8.6}
+    assert measure.backoff_code(powers, 63) == 31
+    powers = {63: 14.0, 30: 7.9, 31: 8.3, 32: 8.6}
+    assert measure.backoff_code(powers, 63) == 30
+    with pytest.raises(measure.MeasureError):
+        measure.backoff_code({63: 14.0}, 63)
+
+
+def test_largest_difference_finds_the_worst_pair_in_either_order():
+    time = np.linspace(0, 1, 11)
+    calm = (np.full(11, 1.0), np.zeros(11))
+    spike = np.zeros(11)
+    spike[7] = 3.5
+    worst = (spike, np.zeros(11))
+    assert measure.largest_difference(time, [calm, worst]) == pytest.approx(3.5)
+    assert measure.largest_difference(time, [worst, calm]) == pytest.approx(3.5)
+    assert measure.largest_difference(time, [(np.zeros(11), spike)]) == pytest.approx(3.5)
+    assert measure.largest_difference(time, [worst], 0.0, 0.5) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(time, [])

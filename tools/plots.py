@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the runs that signoff leaves in build/signoff."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from polar_pa import raw  # noqa: E402
+
+CARRIER_HZ = 2.44e9
+CLOCK_S = 8 / CARRIER_HZ
+
+
+def drain_plot(run, out):
+    vectors = raw.read(run / "full.raw")
+    time = raw.vector(vectors, "time")
+    start = 5.5 * CLOCK_S
+    inside = (time >= start) & (time <= start + 3 / CARRIER_HZ)
+    shown = (time[inside] - start) * 1e12
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
+    axis.plot(shown, raw.vector(vectors, "v(xpa.dp)")[inside], label="dp")
+    axis.plot(shown, raw.vector(vectors, "v(xpa.dn)")[inside], label="dn")
+    axis.plot(shown, raw.vector(vectors, "v(xpa.xarray.xr0c0.gatep)")[inside], "--", label="switch gate, p side")
+    axis.plot(shown, raw.vector(vectors, "v(rf_out)")[inside], label="rf_out")
+    axis.set_xlabel("time (ps)")
+    axis.set_ylabel("V")
+    axis.set_title(f"Drains at code 63, schematic, {run.name}")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def transfer_plot(runs, out):
+    figure, (power, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=110, sharex=True)
+    for run in runs:
+        with open(run / "codes.csv", newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        codes = np.array([int(row["code"]) for row in rows])
+        pout = np.array([float(row["pout_dbm"]) for row in rows])
+        angle = np.array([float(row["phase_deg"]) for row in rows])
+        upper = codes >= 8
+        power.plot(codes[1:], pout[1:], ".-", label=run.name)
+        phase.plot(codes[upper], angle[upper] - angle[-1], ".-", label=run.name)
+    power.set_ylabel("output (dBm)")
+    power.set_title("AM-AM and AM-PM through the decoder, schematic")
+    phase.set_ylabel("phase against code 63 (deg)")
+    phase.set_xlabel("code")
+    for axis in (power, phase):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", type=Path, help="a run folder of the full bench")
+    parser.add_argument("--sweep", type=Path, nargs="*", default=[], help="run folders of the sweep bench")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    args = parser.parse_args()
+    if args.full:
+        drain_plot(args.full, args.out / "drain_full_code.png")
+    if args.sweep:
+        transfer_plot(args.sweep, args.out / "am_am_pm.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+# Design notes
+
+Failures met while bringing up the first transistor-level cut, each with its cause and fix. Figures
+are from the schematic at tt unless a note says otherwise.
+
+## Switch gates high for 70% of the cycle
+
+The first full-code run gave 13.8 dBm and 25% drain efficiency at tt, with 95 mW from vdd_pa. The
+drains showed the reason: each switch turned on while its own drain was still near 3 V. The gating
+NAND had a 0.6 um pull-up against a stack of two 0.8 um devices, so the switch gate rose early and
+fell late, and both switches conducted for a large part of every cycle. Widening the NAND pull-up to
+0.8 um balances its edges and keeps every NAND device at or under a third of the driver. Drain power
+fell to 71 mW, and output rose to 14.5 dBm at 39.5% efficiency.
+
+## Transformer fit did not hold on the transistor array
+
+pa_xfmr sets its half-winding coupling and secondary MIM from one drain capacitance, a small-signal
+fit that assumed 2.7 pF a side. The array's drain capacitance is anything but linear: about 1.6 pF a
+side at 3 V and 10 pF below 0.5 V, where the cascodes conduct and add their gate and source
+capacitance. With the fitted values the drains clipped flat near 2.6 V. We searched half-winding
+coupling (0 to 0.55) and secondary MIM (3.5 to 6.5 pF) in a code-63 transient of the array, carrier
+buffer and transformer, and chose 0.12 and 4.5 pF for the best efficiency with more than 14.4 dBm.
+The values are passed to pa_xfmr from the top level. The fit in pa_xfmr still serves as the starting
+point for a refit after extraction.
+
+## Full-circuit transient at 75 s per ns
+
+The whole circuit ran at about 75 s of CPU per ns of transient, 15 times the plan's estimate, which
+would have put a sweep corner at several hours. Two causes showed in ngspice's accounting: the
+sparse solver spent as long factoring as the models spent loading, and the step stayed near 2 ps
+because the charge tolerance let the small logic gates set it. KLU and chgtol = 1e-12 bring the step
+to the 5 ps limit and the cost to about 13 s per ns. The change was checked by running the full
+bench at tt both ways: output differed by 0.0013 dB, efficiency by 0.05 points and cascode stress
+by 8 mV.
+
+## Decoder co-simulation hung on a 63-bit port
+
+ngspice's Icarus bridge carries each Verilog port as one 32-bit word, and spun without end when the
+63 enables left as one port. A small wrapper, seen only by Icarus, splits the enables into three
+21-bit ports. The SPICE side still has one input vector and one output vector.
+
+## Missing compiled decoder was silent
+
+When the compiled RTL was not found, vvp printed one line and ngspice ran on with every enable low
+and exited 0. Both benches now fail on that line in the simulator's log, and the full bench also
+checks that en1 and en63 are high at code 63 and low again at the end.
+
+## Carrier skew at the slow corner
+
+With one cross-coupled pair at the outputs, p/n skew at ss, 1.14 V, -20 C was 5.8 ps against a
+3 ps budget. A second, smaller pair at the third stage brings it to 1.2 ps.
+
+## Sweep window cut by the printed stop time
+
+The last settled window of each sweep segment ended exactly at the end of the transient, and the
+stop time printed with six digits fell 2 fs short of it, so the measurement refused the window. The
+run now goes 20 ps past the last window.
+
+## Open
+
+- AM-PM over codes 32 to 63 is 9.2 deg at tt against the specification's 8 deg. The phase walks
+  steadily with code from about code 14 upward, which points at the cascode's resistance against the
+  drain capacitance and at the transformer tuning rather than at any one step.
+- The centre-tap bounce for a 40 mA step is about 100 mV in the network alone, above the plan's
+  50 mV. The first dip is set by the bench's 1 nH against the 147 pF of decoupling, and halving it
+  takes about four times the MIM.
+- The MIM on the vdd decoupling (400 pF), the cascode bias (527 pF) and the centre tap (147 pF)
+  adds up to about 0.72 mm2, above the kit's recommended total MIM area per chip. The layout must
+  either accept that or move part of the vdd decoupling to MOS capacitors.
