@@ -38,7 +38,7 @@ xpa vdd_pa vdd 0 lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out 
 rload rf_out 0 50
 
 .control
-save v(rf_out) v(lo_p) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa) v(xpa.en1) v(xpa.en63) v(clk) v(xpa.dp) v(xpa.dn) v(xpa.xarray.dpcell) v(xpa.xarray.dncell) v(xpa.xarray.vsscell) v(vdd) v(vdd_pa)
+save v(rf_out) v(lo_p) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa) v(xpa.en1) v(xpa.en63) v(clk) v(xpa.lop) v(xpa.dp) v(xpa.dn) v(xpa.xarray.dpcell) v(xpa.xarray.dncell) v(xpa.xarray.vsscell) v(vdd) v(vdd_pa)
 foreach row 0 1 2 3 4 5 6 7
   foreach column 0 1 2 3 4 5 6 7
     save v(xpa.xarray.xr{$row}c{$column}.gatep) v(xpa.xarray.xr{$row}c{$column}.gaten)

@@ -57,20 +57,29 @@ def timing(time, vectors):
     settled, _ = measure.fundamental(time, output, CARRIER_HZ, start, round((stop - start) * CARRIER_HZ))
     envelope = measure.settling_time(time, output, CARRIER_HZ, clock[0], stop, settled / 2) - clock[0]
 
-    # carrier: lo_p to the switch gate, then the gate to rf_out by phase
+    # carrier: lo_p to lop from the first edge after the carrier starts, which no earlier edge can
+    # alias; lop to the switch gate edge by edge at code 63; the gate to rf_out by phase, less the
+    # inversion of the switch
+    carrier_in = raw.vector(vectors, "v(lo_p)")
+    buffered = raw.vector(vectors, "v(xpa.lop)")
+    first_in = measure.crossings(time, carrier_in, half, True, 0.0, 1 / CARRIER_HZ)
+    first_out = measure.crossings(time, buffered, half, True, 0.0, 3 / CARRIER_HZ)
+    if not first_in or not first_out:
+        raise measure.MeasureError("no first carrier edge at lo_p or lop")
+    buffer = first_out[0] - first_in[0]
     start, stop = (edge * CLOCK_S for edge in FULL_WINDOW)
-    carrier_edges = measure.crossings(time, raw.vector(vectors, "v(lo_p)"), half, True, start, stop - 1 / CARRIER_HZ)
+    buffered_edges = measure.crossings(time, buffered, half, True, start, stop - 1 / CARRIER_HZ)
     gate = raw.vector(vectors, f"v({PROBE}.gatep)")
     gate_edges = measure.crossings(time, gate, half, True, start, stop)
-    if not carrier_edges or not gate_edges:
-        raise measure.MeasureError("no carrier or gate edges at code 63")
-    lags = [min(moment for moment in gate_edges if moment > carrier) - carrier for carrier in carrier_edges
-            if any(moment > carrier for moment in gate_edges)]
+    lags = [min(moment for moment in gate_edges if moment > edge) - edge for edge in buffered_edges
+            if any(moment > edge for moment in gate_edges)]
+    if not lags:
+        raise measure.MeasureError("no switch gate edges follow lop at code 63")
     cycles = round((stop - start) * CARRIER_HZ)
     _, gate_phase = measure.fundamental(time, gate, CARRIER_HZ, start, cycles)
     _, output_phase = measure.fundamental(time, output, CARRIER_HZ, start, cycles)
-    network = measure.delay_from_phase(measure.phase_difference(output_phase, gate_phase), CARRIER_HZ)
-    carrier = sum(lags) / len(lags) + network
+    network = measure.delay_from_phase(measure.phase_difference(output_phase, gate_phase + 180.0), CARRIER_HZ)
+    carrier = buffer + sum(lags) / len(lags) + network
     return {
         "ampm_32_63_deg": ampm,
         "envelope_delay_ps": 1e12 * envelope,

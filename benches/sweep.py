@@ -6,6 +6,7 @@ import concurrent.futures
 import csv
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -186,6 +187,7 @@ def main():
             amplitude, phase, drain_w = per_code[code]
             pout = 10 * math.log10(max(amplitude, 1e-12) ** 2 / (2 * measure.LOAD_OHM) / 1e-3)
             table.writerow([code, f"{amplitude:.6g}", f"{pout:.4f}", f"{phase:.4f}", f"{1e3 * drain_w:.4f}"])
+    figures["cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

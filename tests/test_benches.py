@@ -10,23 +10,26 @@ from polar_pa import array, measure
 F0 = 2.44e9
 
 
-def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, gate_ps=250, network_ps=60,
-                 envelope_ps=300, ampm_deg=5.0):
+def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer_ps=330, driver_ps=100,
+                 network_ps=60, envelope_ps=300, ampm_deg=5.0):
     clock = 8 / F0
     time = np.linspace(0, 8 * clock, 8 * 8 * 400 + 1)
     quiet = np.zeros_like(time)
-    square = lambda delay, frequency: vdd * (np.mod((time - delay) * frequency, 1.0) < 0.5)
+    square = lambda delay, frequency: vdd * ((time >= delay) & (np.mod((time - delay) * frequency, 1.0) < 0.5))
     level = np.where(time > 2 * clock + envelope_ps * 1e-12, 1.5, 0.0)
     level = np.where(time > 4 * clock, amplitude, level)
     level = np.where(time > 6 * clock, 1.0, level)
     level = np.where(time > 7 * clock, 0.0, level)
     shift = np.where((time > 6 * clock) & (time < 7 * clock), np.radians(ampm_deg), 0.0)
-    lag = 2 * math.pi * F0 * (gate_ps + network_ps) * 1e-12
+    start = 10e-12
+    gate_s = start + (buffer_ps + driver_ps) * 1e-12
+    lag = 2 * math.pi * F0 * (gate_s + network_ps * 1e-12)
     vectors = {
         "time": time,
         "v(clk)": square(0.0, F0 / 8),
-        "v(lo_p)": square(0.0, F0),
-        "v(rf_out)": level * np.cos(2 * math.pi * F0 * time - math.pi / 2 - lag + shift),
+        "v(lo_p)": square(start, F0),
+        "v(xpa.lop)": square(start + buffer_ps * 1e-12, F0),
+        "v(rf_out)": -level * np.cos(2 * math.pi * F0 * time - math.pi / 2 - lag + shift),
         "v(supply_pa)": np.full_like(time, vdd),
         "i(vsupply_pa)": np.full_like(time, -drain_amps),
         "v(supply)": np.full_like(time, vdd),
@@ -41,7 +44,7 @@ def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, gate_p
         for side in "pn":
             vectors[f"v({cell}.gate{side})"] = quiet + 1.0
             vectors[f"v({cell}.source{side})"] = quiet + 0.3
-    vectors["v(xpa.xarray.xr0c0.gatep)"] = square(gate_ps * 1e-12, F0)
+    vectors["v(xpa.xarray.xr0c0.gatep)"] = square(gate_s, F0)
     return vectors
 
 
@@ -55,12 +58,12 @@ def test_full_figures_from_known_waveforms():
     assert found["lv_v_max_v"] == pytest.approx(1.2, abs=1e-3)
     assert found["ampm_32_63_deg"] == pytest.approx(5.0, abs=0.2)
     assert found["envelope_delay_ps"] == pytest.approx(300, abs=8)
-    assert found["carrier_delay_ps"] == pytest.approx(310, abs=5)
+    assert found["carrier_delay_ps"] == pytest.approx(490, abs=5)
 
 
 def test_full_timing_follows_each_delay_and_the_sign_of_the_phase():
-    late = full_post.figures(full_vectors(gate_ps=150, network_ps=130, envelope_ps=600, ampm_deg=-7.0))
-    assert late["carrier_delay_ps"] == pytest.approx(280, abs=5)
+    late = full_post.figures(full_vectors(buffer_ps=200, driver_ps=60, network_ps=130, envelope_ps=600, ampm_deg=-7.0))
+    assert late["carrier_delay_ps"] == pytest.approx(390, abs=5)
     assert late["envelope_delay_ps"] == pytest.approx(600, abs=8)
     assert late["ampm_32_63_deg"] == pytest.approx(7.0, abs=0.2)
 

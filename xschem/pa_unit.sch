@@ -13,7 +13,8 @@ T {driver, n side} 300 80 0 0 0.25 0.25 {}
 T {switch and cascode, n side} 560 80 0 0 0.25 0.25 {}
 T {lo sits on top of the stack: en is static, so the node under it stays discharged} 0 -130 0 0 0.2 0.2 {}
 T {each NAND device is a third of the driver's or less, so its edge cannot kick the switch gate above vdd} 0 -110 0 0 0.2 0.2 {}
-T {16 um: R_u near 180 ohm at ss 1.14 V -20 C without loading the drain} 700 -280 0 0 0.2 0.2 {}
+T {0.8 um pull-ups balance the two-high stack; 0.6 um held the switch on for 70% of the cycle} 0 -90 0 0 0.2 0.2 {}
+T {16 um: R_u 159 ohm at ss 1.14 V -20 C, 131 ohm at tt, without loading the drain} 700 -280 0 0 0.2 0.2 {}
 T {60 um at L 0.45 um: 0.3 V overdrive at slow, Vds up to 3.6 V} 700 -360 0 0 0.2 0.2 {}
 T {2.4/4.8 um: 50 ps edges into the 40 fF switch gate at tt} 360 -300 0 0 0.2 0.2 {}
 T {gate and source wires, estimated} 560 -200 0 0 0.2 0.2 {}
