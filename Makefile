@@ -9,7 +9,7 @@ CELLS := pa_unit carrier_buf casc_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build full sweep test pytest signoff generated clean
+.PHONY: all build full sweep test pytest signoff generated plots clean
 
 all: full
 
@@ -46,6 +46,11 @@ signoff: build
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 
 test: build pytest signoff
+
+# datasheet plots from the last signoff run
+RUNS ?= build/signoff/polar_pa/spec
+plots:
+	$(PYTHON) tools/plots.py --full $(RUNS)/full/tt --sweep $(RUNS)/sweep/tt $(RUNS)/sweep/slow $(RUNS)/sweep/fast
 
 clean:
 	rm -rf build

@@ -400,8 +400,8 @@ T {stage 4 gate strap} 510 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 1120 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 900 1090 3 0 {name=l77 sig_type=std_logic lab=lop}
 C {lab_pin.sym} 900 1150 1 0 {name=l78 sig_type=std_logic lab=vss}
-T {output strap, the cell wire is at top level} 960 1110 0 0 0.2 0.2 {}
+T {output strap, the tree wire is in pa_array} 960 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1350 1120 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1350 1090 3 0 {name=l79 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 1350 1150 1 0 {name=l80 sig_type=std_logic lab=vss}
-T {output strap, the cell wire is at top level} 1410 1110 0 0 0.2 0.2 {}
+T {output strap, the tree wire is in pa_array} 1410 1110 0 0 0.2 0.2 {}

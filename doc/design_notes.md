@@ -56,11 +56,36 @@ The last settled window of each sweep segment ended exactly at the end of the tr
 stop time printed with six digits fell 2 fs short of it, so the measurement refused the window. The
 run now goes 20 ps past the last window.
 
+## First code of each sweep segment read low
+
+The first sweep at tt rose at all 63 steps, but the step into the first code of every segment was
+about 0.02 dB smaller than its neighbours, and at the top codes a step is only 0.025 dB. The output
+was still drifting at the end of the two-clock lead-in: vdd rang for about 20 ns on its 400 pF
+against the bench's 1 nH (Q near 16), and vcas followed its own 50 ns time constant. 35 of the 55
+vdd MIM units now sit behind 1.5 ohm of rsil, and the cascode-bias resistor is 9.3 ohm instead of
+99 ohm, so vcas settles in about 5 ns. The boundary steps now match their neighbours (0.025 dB at
+code 56 against 0.029 dB at 59), and AM-PM at tt fell from 9.2 to 8.4 deg.
+
+## Carrier delay aliased by one period
+
+The first carrier-delay figure paired each lo_p edge with the next switch-gate edge, which at the
+slow corner belongs to the previous carrier cycle, and it read the switch's inversion as half a
+period of delay. The measurement now takes lo_p to lop from the first edge after the carrier
+starts, lop to the gate edge by edge, and the gate to rf_out by phase with the inversion removed.
+
 ## Open
 
-- AM-PM over codes 32 to 63 is 9.2 deg at tt against the specification's 8 deg. The phase walks
-  steadily with code from about code 14 upward, which points at the cascode's resistance against the
-  drain capacitance and at the transformer tuning rather than at any one step.
+- At slow and 85 C the full-code output is 12.47 dBm against 13 dBm. The switch gate's 20 to 80% edges slow
+  to 66 and 76 ps there (37 and 45 ps at fast, -20 C) and the drains flatten near 2.6 V. At fast and -20 C the cascode sees 3.62 V against
+  3.6 V, because R_u falls to 92 ohm and the drains peak near pi times the supply. Both come from a
+  network and a drive that were tuned at tt only.
+
+- AM-PM over codes 32 to 63 is 8.4 deg at tt and 13.0 deg at slow against the specification's
+  8 deg, and 6.7 deg at fast. The phase walks steadily with code, with no single step to blame. When
+  a drain falls below about 0.5 V, the cascodes of every cell conduct, and their gate and source
+  capacitance (about 10 pF a side) has to be charged through the enabled cells' R_u/N. The plan's
+  budget counted 2.6 pF. Its floor is the sg13_hv cascode's resistance times capacitance per width,
+  so a wider cascode does not help.
 - The centre-tap bounce for a 40 mA step is about 100 mV in the network alone, above the plan's
   50 mV. The first dip is set by the bench's 1 nH against the 147 pF of decoupling, and halving it
   takes about four times the MIM.
