@@ -29,6 +29,8 @@ build/therm_dec.vvp: rtl/therm_dec.sv
 # committed files written by tools, rebuilt and compared
 generated:
 	@mkdir -p build/generated
+	$(PYTHON) tools/array_map.py --write-table build/generated/array_map.csv
+	diff -u layout/array_map.csv build/generated/array_map.csv
 	$(PYTHON) tools/array_map.py --netlist build/generated/pa_array.spice
 	diff -u spice/pa_array.spice build/generated/pa_array.spice
 

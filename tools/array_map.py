@@ -41,6 +41,7 @@ def table():
 
 def write_table(path):
     with open(path, "w", newline="") as handle:
+        handle.write("# written by tools/array_map.py --write-table; the layout script and the array netlist read it\n")
         out = csv.writer(handle)
         out.writerow(["name", "bit", "row", "column"])
         out.writerows(table())
@@ -48,7 +49,8 @@ def write_table(path):
 
 def read_table(path):
     with open(path, newline="") as handle:
-        rows = [(row["name"], int(row["bit"]), int(row["row"]), int(row["column"])) for row in csv.DictReader(handle)]
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = [(row["name"], int(row["bit"]), int(row["row"]), int(row["column"])) for row in csv.DictReader(lines)]
     places = {(row, column) for _, _, row, column in rows}
     bits = sorted(bit for _, bit, _, _ in rows if bit)
     if len(rows) != ROWS * COLUMNS or len(places) != len(rows) or bits != list(range(1, CELLS + 1)):

@@ -37,28 +37,27 @@ and fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs each cor
 | full-code output (dBm), own temperature | 14 at tt | 14.50 | 13.46 | 14.65 | full |
 | full-code output (dBm), -20 C / 85 C | 13 | 14.83 / 13.99 | 13.46 / 12.47 (open) | 15.43 / 14.65 | full |
 | drain efficiency at code 63 (%), -20 C / 85 C | 30 | 43.2 / 35.4 | 42.1 / 33.7 | 39.4 / 33.4 | full |
-| total DC power at code 63 (mW) | 200 at tt | 101.7 | 77.5 | 123.5 | full |
-| cascode drain-source peak (V), worst temperature | 3.6 | 2.99 | 2.26 | 3.62 (open) | full |
-| switch terminal peak (V), worst temperature | 1.32 | 1.235 | 1.172 | 1.296 | full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 101.7 | 77.5 | 123.5 | full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.99 / 2.67 | 2.26 / 2.02 | 3.62 (open) / 3.16 | full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.235 / 1.225 | 1.172 / 1.154 | 1.296 / 1.287 | full |
 | rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
 | AM-PM, codes 32 to 63 (deg) | 8 | 8.43 (open) | 12.97 (open) | 6.73 | sweep |
 | code nearest 6 dB back-off | | 13 | 17 | 12 | sweep |
 | drain efficiency at that code (%) | 18 | 24.2 | 24.3 | 20.3 | sweep |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8 (project row) | 7.65 / 9.61 (open) | 12.65 / 12.75 (open) | 5.01 / 6.47 | full |
-| envelope delay from the loading clk edge (ps) | | 662 | 938 | see CI | full |
-| carrier delay, lo_p to rf_out (ps) | | see CI | see CI | see CI | full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 7.65 / 9.61 (open) | 12.64 / 12.75 (open) | 5.01 / 6.47 | full |
+| envelope delay from the loading clk edge (ps), -20 C / 85 C | | 655 / 673 | 938 / 954 | 566 / 587 | full |
+| carrier delay, lo_p to rf_out (ps), -20 C / 85 C | | 369 / 385 | 474 / 492 | 288 / 306 | full |
 | 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
 
-The tt column of the full bench comes from `signoff sim signoff/polar_pa.toml full --corner tt`, the
-slow and fast columns from the same command at those corners, and the sweep columns from
-`signoff sim signoff/polar_pa.toml sweep` at each corner, all on this commit's circuit.
-`signoff run` in CI repeats every one of these runs and prints the same figures. The carrier delay
-was measured before its definition was corrected, so its figures are left to that CI run.
+The full-bench figures come from a `signoff run signoff/polar_pa.toml` of this circuit on this
+machine (the run that CI repeats), and the sweep figures from
+`signoff sim signoff/polar_pa.toml sweep --corner NAME` at each corner, also on this circuit. The
+slow corner's own temperature is -20 C and the fast corner's 85 C, so their own-temperature
+figures repeat one of the two temperature columns. Each figure is from the schematic.
 
-CPU time on this machine: the full bench costs about 6 CPU minutes a point (26 ns of transient at
-about 13 s per ns), nine points in all. The sweep costs about 70 CPU minutes a corner, in eight
-segments of 39 ns run side by side. A whole `signoff run` took about 40 minutes of wall time on
-8 cores.
+CPU time on this machine: one point of the full bench costs about 7 CPU minutes (26 ns of
+transient at about 13 s per ns), and `signoff run` runs seven points. The sweep costs 89 to 96 CPU
+minutes a corner, in eight segments of 39 ns run side by side. .ci/run prints its wall time on its last line.
 
 ## Ports
 

@@ -39,13 +39,26 @@ weakly coupled (0.12), which sets the even-mode inductance that shapes the drain
 
 ## Timing of amplitude against phase
 
-The code is sampled on a rising clk edge, and the enables change on the next rising edge. That is
-one clock (3.28 ns) plus the flop's clock-to-Q and the enable buffer. The baseband must therefore
-present the amplitude of a symbol one clock ahead of its phase, less the difference between the
-envelope delay and the carrier delay that the full bench measures (table below). Both delays are
-measured from the pins: the envelope delay from the rising clk edge that loads the enables to half
-of the new amplitude, and the carrier delay from lo_p to rf_out at code 63. The decoder view carries
-the kit flop's typical clock-to-Q at every corner.
+The code is sampled on a rising clk edge, and the enables change on the next rising edge, one
+clock (3.28 ns) later plus the flop's clock-to-Q and the enable buffer. The full bench measures the
+two paths from the pins. The envelope delay runs from the clk edge that loads the enables to half
+of the new amplitude at rf_out, and the carrier delay from a lo_p edge to rf_out at code 63.
+
+| corner, temperature | envelope delay (ps) | carrier delay (ps) | phase change after the sampling edge (ns) |
+|---|---|---|---|
+| tt, 27 C | 662 | 375 | 3.57 |
+| slow, -20 C | 938 | 474 | 3.74 |
+| slow, 85 C | 954 | 492 | 3.74 |
+| fast, -20 C | 566 | 288 | 3.56 |
+| fast, 85 C | 587 | 306 | 3.56 |
+
+The last column is one clock plus the envelope delay less the carrier delay. It is when the
+baseband should change the carrier's phase at lo_p so that amplitude and phase of a symbol meet at
+rf_out. We publish one value, 3.65 ns after the rising clk edge that samples the code, which
+leaves at most 95 ps of skew at any corner. The EVM model must apply that remaining skew. The
+decoder view carries the kit flop's typical clock-to-Q at every corner, so the slow and fast
+envelope delays move only with the enable buffers and the cells. The figures come from the same
+`signoff run` as the README's table, on the schematic.
 
 ## Plots
 
