@@ -22,8 +22,8 @@ xarray
 + lop lon dp dn vcas vdd vss pa_array
 * The drains' capacitance is strongly nonlinear (about 10 pF a side below 0.5 V, where the
 * cascodes conduct, and 1.6 pF at 3 V), so the small-signal fit of pa_xfmr does not hold. kh and
-* c2 were set by a transient search on the transistor array at tt for the best efficiency with
-* at least 14.4 dBm: weak half-winding coupling gives the even mode room below 2f0.
+* c2 were set by a transient search on the transistor array at tt for the best efficiency at
+* about 14.4 dBm: weak half-winding coupling puts the even mode somewhat below 2f0.
 xout dp dn vdd_pa rf_out vss pa_xfmr kh=0.12 c2=4.5p
 
 * vdd decoupling, 55 x 7.36 pF of MIM under the buses

@@ -49,15 +49,15 @@ and fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs each cor
 | carrier delay, lo_p to rf_out (ps), -20 C / 85 C | | 369 / 385 | 474 / 492 | 288 / 306 | full |
 | 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
 
-The full-bench figures come from a `signoff run signoff/polar_pa.toml` of this circuit on this
-machine (the run that CI repeats), and the sweep figures from
-`signoff sim signoff/polar_pa.toml sweep --corner NAME` at each corner, also on this circuit. The
-slow corner's own temperature is -20 C and the fast corner's 85 C, so their own-temperature
-figures repeat one of the two temperature columns. Each figure is from the schematic.
+Every figure comes from one run of `.ci/run` on a clean clone of this circuit on this machine,
+whose `signoff run signoff/polar_pa.toml` ended in SIGNOFF OPEN. The slow corner's own temperature
+is -20 C and the fast corner's 85 C, so their own-temperature figures repeat one of the two
+temperature columns. Each figure is from the schematic.
 
-CPU time on this machine: one point of the full bench costs about 7 CPU minutes (26 ns of
-transient at about 13 s per ns), and `signoff run` runs seven points. The sweep costs 89 to 96 CPU
-minutes a corner, in eight segments of 39 ns run side by side. .ci/run prints its wall time on its last line.
+That CI run took 2294 s (38 minutes) of wall time on 8 cores. One point of the full bench costs
+about 7 CPU minutes (26 ns of transient at about 13 s per ns), and signoff runs seven points. The
+sweep cost 86, 77 and 83 CPU minutes at tt, slow and fast, in eight segments of 39 ns run side by
+side.
 
 ## Ports
 

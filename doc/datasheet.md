@@ -58,9 +58,14 @@ rf_out. We publish one value, 3.65 ns after the rising clk edge that samples the
 leaves at most 95 ps of skew at any corner. The EVM model must apply that remaining skew. The
 decoder view carries the kit flop's typical clock-to-Q at every corner, so the slow and fast
 envelope delays move only with the enable buffers and the cells. The figures come from the same
-`signoff run` as the README's table, on the schematic.
+CI run as the README's table, on the schematic.
 
 ## Plots
+
+Both plots are from the schematic, drawn by `make plots` (tools/plots.py) from the same CI run as
+the README's table. The drains are from the full bench at tt, in the last half of the code-63
+window. The transfer curves are from the sweep bench at each corner, one point a code, with the
+phase taken against code 63.
 
 ![Drains at code 63](drain_full_code.png)
 

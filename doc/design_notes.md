@@ -20,8 +20,11 @@ side at 3 V and 10 pF below 0.5 V, where the cascodes conduct and add their gate
 capacitance. With the fitted values the drains clipped flat near 2.6 V. We searched half-winding
 coupling (0 to 0.55) and secondary MIM (3.5 to 6.5 pF) in a code-63 transient of the array, carrier
 buffer and transformer, and chose 0.12 and 4.5 pF for the best efficiency with more than 14.4 dBm.
-The values are passed to pa_xfmr from the top level. The fit in pa_xfmr still serves as the starting
-point for a refit after extraction.
+The values are passed to pa_xfmr from the top level. With them the even-mode inductance at each
+drain is 0.77 nH, which resonates with the off-state drain capacitance (1.6 to 1.9 pF) at 4.2 to
+4.5 GHz, somewhat below 2f0. A coupling that puts the small-signal resonance at 4.88 GHz (0.26 for
+1.8 pF) gave 2 to 3 points less efficiency in the same search. The fit in pa_xfmr still serves as
+the starting point for a refit after extraction.
 
 ## Full-circuit transient at 75 s per ns
 
