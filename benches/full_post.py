@@ -34,7 +34,7 @@ def check_enables(time, vectors, start, stop):
 
 
 def phase_against_carrier(time, vectors, window):
-    start, stop = (edge * CLOCK_S for edge in window)
+    start, stop = (clocks * CLOCK_S for clocks in window)
     cycles = round((stop - start) * CARRIER_HZ)
     _, output = measure.fundamental(time, raw.vector(vectors, "v(rf_out)"), CARRIER_HZ, start, cycles)
     _, carrier = measure.fundamental(time, raw.vector(vectors, "v(lo_p)"), CARRIER_HZ, start, cycles)
@@ -53,7 +53,7 @@ def timing(time, vectors):
     clock = measure.crossings(time, raw.vector(vectors, "v(clk)"), half, True, edge - CLOCK_S / 4, edge + CLOCK_S / 4)
     if len(clock) != 1:
         raise measure.MeasureError(f"found {len(clock)} rising clk edges near {edge:.4g} s")
-    start, stop = (edge * CLOCK_S for edge in CODE_62_WINDOW)
+    start, stop = (clocks * CLOCK_S for clocks in CODE_62_WINDOW)
     settled, _ = measure.fundamental(time, output, CARRIER_HZ, start, round((stop - start) * CARRIER_HZ))
     envelope = measure.settling_time(time, output, CARRIER_HZ, clock[0], stop, settled / 2) - clock[0]
 
@@ -67,7 +67,7 @@ def timing(time, vectors):
     if not first_in or not first_out:
         raise measure.MeasureError("no first carrier edge at lo_p or lop")
     buffer = first_out[0] - first_in[0]
-    start, stop = (edge * CLOCK_S for edge in FULL_WINDOW)
+    start, stop = (clocks * CLOCK_S for clocks in FULL_WINDOW)
     buffered_edges = measure.crossings(time, buffered, half, True, start, stop - 1 / CARRIER_HZ)
     gate = raw.vector(vectors, f"v({PROBE}.gatep)")
     gate_edges = measure.crossings(time, gate, half, True, start, stop)
@@ -89,7 +89,7 @@ def timing(time, vectors):
 
 def figures(vectors):
     time = raw.vector(vectors, "time")
-    start, stop = (edge * CLOCK_S for edge in FULL_WINDOW)
+    start, stop = (clocks * CLOCK_S for clocks in FULL_WINDOW)
     check_enables(time, vectors, start, stop)
     cycles = round((stop - start) * CARRIER_HZ)
     amplitude, _ = measure.fundamental(time, raw.vector(vectors, "v(rf_out)"), CARRIER_HZ, start, cycles)

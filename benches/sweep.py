@@ -4,7 +4,6 @@
 import argparse
 import concurrent.futures
 import csv
-import math
 import os
 import resource
 import subprocess
@@ -185,7 +184,7 @@ def main():
         table.writerow(["code", "amplitude_v", "pout_dbm", "phase_deg", "drain_mw"])
         for code in range(CODES):
             amplitude, phase, drain_w = per_code[code]
-            pout = 10 * math.log10(max(amplitude, 1e-12) ** 2 / (2 * measure.LOAD_OHM) / 1e-3)
+            pout = measure.power_dbm(max(amplitude, 1e-12))
             table.writerow([code, f"{amplitude:.6g}", f"{pout:.4f}", f"{phase:.4f}", f"{1e3 * drain_w:.4f}"])
     figures["cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
     for name, value in figures.items():

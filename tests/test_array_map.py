@@ -1,12 +1,7 @@
+import array_map
 import pytest
 
 from conftest import ROOT
-
-import sys
-
-sys.path.insert(0, str(ROOT / "tools"))
-
-import array_map  # noqa: E402
 
 
 def test_pairs_cancel_a_linear_gradient():
@@ -17,7 +12,7 @@ def test_pairs_cancel_a_linear_gradient():
         assert first[0] + second[0] == 7 and first[1] + second[1] == 7
 
 
-def test_committed_table_reads_back(tmp_path):
+def test_committed_table_reads_back():
     rows = array_map.read_table(ROOT / "layout" / "array_map.csv")
     assert sorted(bit for _, bit, _, _ in rows if bit) == list(range(1, 64))
     assert len({(row, column) for _, _, row, column in rows}) == 64

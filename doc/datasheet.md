@@ -17,8 +17,8 @@ With N cells enabled, the differential drain amplitude follows
     V_p(N) = pi VDD N / (N + k0),    k0 = pi^2 R_u / (2 R_p)
 
 where R_u is one cell side's on-resistance (switch and cascode) and R_p the differential load that
-the transformer presents. At tt we measured R_u = 131 ohm in a DC run of one cell side, 159 ohm at
-ss, 1.14 V, -20 C and 204 ohm at ss, 1.14 V, 85 C.
+the transformer presents. At tt we measured R_u = 131 ohm in a DC run of one cell side at 0.1 V (a scratch
+deck, not kept), 159 ohm at ss, 1.14 V, -20 C and 204 ohm at ss, 1.14 V, 85 C.
 
 The output network is tuned on the secondary. A 4.5 pF MIM sits across the secondary, and the
 primary is tuned by the array's own drain capacitance. The two half-windings of the primary are

@@ -1,7 +1,10 @@
 # Design notes
 
 Failures met while bringing up the first transistor-level cut, each with its cause and fix. Figures
-are from the schematic at tt unless a note says otherwise.
+are from the schematic at tt unless a note says otherwise. Those of the full and sweep benches come
+from `signoff sim signoff/polar_pa.toml full` or `sweep` on the circuit of the time. The transformer
+search, the solver comparison and the one-cell R_u runs were scratch decks built around the same
+netlists, and they are not kept in the repository.
 
 ## Switch gates high for 70% of the cycle
 
@@ -75,6 +78,12 @@ The first carrier-delay figure paired each lo_p edge with the next switch-gate e
 slow corner belongs to the previous carrier cycle, and it read the switch's inversion as half a
 period of delay. The measurement now takes lo_p to lop from the first edge after the carrier
 starts, lop to the gate edge by edge, and the gate to rf_out by phase with the inversion removed.
+
+## A pending row that covered nothing
+
+The first CI run listed the cells' logic check as pending, on the belief that the full bench stood
+in for it. With no Liberty given, signoff judges that check not applicable, so the row covered
+nothing and failed the run. The row and the cells' stand-in settings were removed.
 
 ## Open
 
