@@ -24,7 +24,7 @@ First review
      - high
      - R_u is sized at the slow corner. The cascode is 60 um at L = 0.45 um and the switch
        16 um, which gives 159 ohm at ss -20 C, 204 ohm at ss 85 C and 131 ohm at tt in a DC
-       run of one cell side.
+       run of one cell side (a scratch deck, not kept).
      - ``full`` at every corner and both temperature ends (pout_full, de_full); ``sweep`` at
        every corner (ampm, function).
    * - 2
