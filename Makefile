@@ -9,11 +9,13 @@ CELLS := pa_unit carrier_buf casc_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build full sweep test pytest signoff generated plots clean
+.PHONY: all build full sweep crossed test pytest signoff generated plots clean
 
 all: full
 
-build: $(NETLISTS) build/therm_dec.vvp generated
+include layout/layout.mk
+
+build: $(NETLISTS) build/therm_dec.vvp generated layout extract wires
 
 # xschem needs its folder under HOME, and undo in memory when many start at once
 build/netlist/%.spice: xschem/%.sch
@@ -39,6 +41,10 @@ full: build
 
 sweep: build
 	signoff sim signoff/polar_pa.toml sweep --corner tt
+
+# reduced circuit at the crossed corners; a design check outside CI
+crossed: build
+	signoff sim benches/crossed.toml reduced
 
 pytest:
 	$(PYTHON) -m pytest -q tests

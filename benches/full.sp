@@ -1,9 +1,9 @@
-polar_pa full-code sequence: reset, code 0, 62, 63, 32, then 0
+polar_pa full-code sequence: reset, code 0, 62, 63, 32, 0, 63, then 0
 .include ../spice/polar_pa.spice
 
 .param vdd=1.20
 .param flo=2.44e9 tlo={1/flo} tclk={8/flo} edge=25p
-.param tend={8*tclk}
+.param tend={10.5*tclk}
 
 * supplies through package and bond wire
 vsupply supply 0 {vdd}
@@ -21,12 +21,15 @@ rlo_n lo_n_source lo_n 50
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_source clk 50
 
-* reset, then codes 62, 63, 32 and 0 on falling clock edges
+* reset, then codes 62, 63, 32, 0, 63 and 0 on falling clock edges
 vrst rst_source 0 pwl(0 0 {tclk/4} 0 {tclk/4+50p} {vdd})
 rrst rst_source rst_n 50
-vcode0 code0_source 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+50p} {vdd} {4.5*tclk} {vdd} {4.5*tclk+50p} 0)
-vcode1 code1_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {4.5*tclk} {vdd} {4.5*tclk+50p} 0)
-vcode5 code5_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {5.5*tclk} {vdd} {5.5*tclk+50p} 0)
+vcode0 code0_source 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+50p} {vdd} {4.5*tclk} {vdd} {4.5*tclk+50p} 0
++ {6.5*tclk} 0 {6.5*tclk+50p} {vdd} {7.5*tclk} {vdd} {7.5*tclk+50p} 0)
+vcode1 code1_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {4.5*tclk} {vdd} {4.5*tclk+50p} 0
++ {6.5*tclk} 0 {6.5*tclk+50p} {vdd} {7.5*tclk} {vdd} {7.5*tclk+50p} 0)
+vcode5 code5_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {5.5*tclk} {vdd} {5.5*tclk+50p} 0
++ {6.5*tclk} 0 {6.5*tclk+50p} {vdd} {7.5*tclk} {vdd} {7.5*tclk+50p} 0)
 rcode0 code0_source code0 50
 rcode1 code1_source code1 50
 rcode2 code1_source code2 50
@@ -37,15 +40,31 @@ rcode5 code5_source code5 50
 xpa vdd_pa vdd 0 lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out polar_pa
 rload rf_out 0 50
 
+* copies of the pre-charge rail's feed and bleed resistors, which give their conductance at the
+* corner, so that the rail current follows from the voltages across the originals
+vprobe probe 0 0.1
+xfeedcopy probe feedcopy 0 rsil w=20e-6 l=15.5e-6
+vfeedcopy feedcopy 0 0
+xbleedcopy probe bleedcopy 0 rsil w=10e-6 l=110e-6
+vbleedcopy bleedcopy 0 0
+
 .control
-save v(rf_out) v(lo_p) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa) v(xpa.en1) v(xpa.en63) v(clk) v(xpa.lop) v(xpa.dp) v(xpa.dn) v(xpa.xarray.dpcell) v(xpa.xarray.dncell) v(xpa.xarray.vsscell) v(vdd) v(vdd_pa)
+save v(rf_out) v(lo_p) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa) v(clk) v(xpa.lop) v(xpa.dp) v(xpa.dn)
+save v(xpa.dpcell) v(xpa.dncell) v(xpa.vsscell) v(xpa.lopcell) v(xpa.loncell) v(xpa.prpcell) v(xpa.prncell)
+save v(vdd) v(vdd_pa) v(xpa.vpre) v(xpa.vcas) i(vfeedcopy) i(vbleedcopy)
+foreach bit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  save v(xpa.en{$bit})
+end
 foreach row 0 1 2 3 4 5 6 7
   foreach column 0 1 2 3 4 5 6 7
-    save v(xpa.xarray.xr{$row}c{$column}.gatep) v(xpa.xarray.xr{$row}c{$column}.gaten)
-    save v(xpa.xarray.xr{$row}c{$column}.sourcep) v(xpa.xarray.xr{$row}c{$column}.sourcen)
+    foreach side p n
+      foreach node gate source nand stack preg preb load
+        save v(xpa.xarray.xr{$row}c{$column}_{$node}{$side})
+      end
+    end
   end
 end
-tran 2p 26.230n 0 5p
+tran 2p 34.426n 0 5p
 set filetype=binary
 write full.raw
 .endc

@@ -13,6 +13,7 @@ from polar_pa import array, measure, raw  # noqa: E402
 CARRIER_HZ = 2.44e9
 CLOCK_S = 8 / CARRIER_HZ
 PROBE = "xpa.xarray.xr0c0"
+PROBE_V = 0.1  # the resistor copies' source in the deck
 
 # Windows in clocks: the enables follow a code one clock after the edge that samples it
 FULL_WINDOW = (5, 6)
@@ -69,7 +70,7 @@ def timing(time, vectors):
     buffer = first_out[0] - first_in[0]
     start, stop = (clocks * CLOCK_S for clocks in FULL_WINDOW)
     buffered_edges = measure.crossings(time, buffered, half, True, start, stop - 1 / CARRIER_HZ)
-    gate = raw.vector(vectors, f"v({PROBE}.gatep)")
+    gate = raw.vector(vectors, f"v({array.inner(PROBE, 'gatep')})")
     gate_edges = measure.crossings(time, gate, half, True, start, stop)
     lags = [min(moment for moment in gate_edges if moment > edge) - edge for edge in buffered_edges
             if any(moment > edge for moment in gate_edges)]
@@ -87,6 +88,25 @@ def timing(time, vectors):
     }
 
 
+def node(vectors, name):
+    """A shared net of the array, or an inner net of a cell, by its schematic name."""
+    shared = {"vdd": "v(vdd)", "vss": "v(xpa.vsscell)", "vpre": "v(xpa.vpre)", "lop": "v(xpa.lopcell)",
+              "lon": "v(xpa.loncell)", "prp": "v(xpa.prpcell)", "prn": "v(xpa.prncell)"}
+    if name in shared:
+        return raw.vector(vectors, shared[name])
+    if name.startswith("en"):
+        return raw.vector(vectors, f"v(xpa.{name})")
+    return raw.vector(vectors, f"v({name})")
+
+
+def rail_current(time, vectors, start, stop):
+    """Mean current that the cells draw from the pre-charge rail: feed less bleed, from copies of the two resistors."""
+    vdd, rail = raw.vector(vectors, "v(vdd)"), raw.vector(vectors, "v(xpa.vpre)")
+    feed = raw.vector(vectors, "i(vfeedcopy)") / PROBE_V
+    bleed = raw.vector(vectors, "i(vbleedcopy)") / PROBE_V
+    return measure.mean(time, (vdd - rail) * feed - rail * bleed, start, stop)
+
+
 def figures(vectors):
     time = raw.vector(vectors, "time")
     start, stop = (clocks * CLOCK_S for clocks in FULL_WINDOW)
@@ -98,27 +118,37 @@ def figures(vectors):
     # DC power, sources deliver negative current
     drain_w = -measure.mean(time, raw.vector(vectors, "v(supply_pa)") * raw.vector(vectors, "i(vsupply_pa)"), start, stop)
     core_w = -measure.mean(time, raw.vector(vectors, "v(supply)") * raw.vector(vectors, "i(vsupply)"), start, stop)
-    if drain_w <= 0:
-        raise measure.MeasureError(f"the drain supply delivers {drain_w} W")
+    if drain_w <= 0 or core_w <= 0:
+        raise measure.MeasureError(f"the supplies deliver {drain_w} W to the drains and {core_w} W to the core")
+    precharge_a = rail_current(time, vectors, start, stop)
 
     # device stress over the whole sequence
-    drains = {"p": raw.vector(vectors, "v(xpa.xarray.dpcell)"), "n": raw.vector(vectors, "v(xpa.xarray.dncell)")}
-    ground = raw.vector(vectors, "v(xpa.xarray.vsscell)")
-    cascode, switch = [], []
+    drains = {"p": raw.vector(vectors, "v(xpa.dpcell)"), "n": raw.vector(vectors, "v(xpa.dncell)")}
+    ground = raw.vector(vectors, "v(xpa.vsscell)")
+    cascode, switch, thin = [], [], []
+    bits = array.enables()
     for cell in array.cells():
+        enable = node(vectors, f"en{bits[cell]}") if bits[cell] else ground
         for side, drain in drains.items():
-            source = raw.vector(vectors, f"v({cell}.source{side})")
-            gate = raw.vector(vectors, f"v({cell}.gate{side})")
+            source = raw.vector(vectors, f"v({array.inner(cell, 'source' + side)})")
+            gate = raw.vector(vectors, f"v({array.inner(cell, 'gate' + side)})")
             cascode.append((drain, source))
             switch += [(gate, ground), (source, ground), (gate, source)]
+            thin += array.lv_pairs(cell, side, lambda name: node(vectors, name), enable)
+    worst = max(thin, key=lambda pair: measure.largest_difference(time, [pair[1:]]))
+    print(f"largest thin-oxide voltage: {worst[0]}")
     return {
         **timing(time, vectors),
         "pout_dbm": measure.power_dbm(amplitude),
         "de_pct": 100 * pout_w / drain_w,
+        "de_all_pct": 100 * pout_w / (drain_w + core_w),
         "pdc_total_mw": 1e3 * (drain_w + core_w),
         "pdc_drain_mw": 1e3 * drain_w,
+        "precharge_ma": 1e3 * precharge_a,
+        "precharge_fc": 1e15 * precharge_a / CARRIER_HZ,
         "hv_vds_max_v": measure.largest_difference(time, cascode),
         "lv_v_max_v": measure.largest_difference(time, switch),
+        "lv_all_v_max_v": measure.largest_difference(time, [pair[1:] for pair in thin]),
     }
 
 

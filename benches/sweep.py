@@ -16,7 +16,7 @@ from polar_pa import measure, netlist, raw  # noqa: E402
 
 CARRIER_HZ = 2.44e9
 CLOCK_S = 8 / CARRIER_HZ
-SEGMENTS = 8
+SEGMENTS = 4
 CODES = 64
 LEAD_CLOCKS = 2
 EDGE_S = 50e-12
@@ -59,6 +59,10 @@ def deck(header, cells, design, changes, end):
 .include {header}
 .include {cells}
 {design}
+
+* The decoder's XSPICE devices set trtol to 1 for the whole run. 7 costs 35% less and moved every
+* top step by under 4% and the AM-PM spread by 0.01 deg, against a uniform 0.4 deg of phase.
+.option xtrtol=7
 
 * supplies through package and bond wire
 vsupply supply 0 {{vdd}}
@@ -156,7 +160,9 @@ def main():
     except KeyError as missing:
         print(f"sweep: {missing} is not set; run it through signoff", file=sys.stderr)
         return 2
+    # signoff supplies the listed cells, the drawn array among them, so their own copies go
     design = netlist.inline(netlist.ROOT / "spice" / "polar_pa.spice")
+    design = netlist.without(design, netlist.defined(Path(cells).read_text()))
     design = design.replace(str(netlist.ROOT / "build" / "therm_dec.vvp"), "./therm_dec.vvp")
     size = CODES // args.segments
     plans = []

@@ -121,3 +121,90 @@ Second review
        envelope delay from that edge and the carrier delay from lo_p to rf_out at each
        corner. Applying the remaining skew in the EVM model waits for the model.
      - ``full`` (envelope_delay_ps, carrier_delay_ps). The model is on the pending list.
+
+Review of the revision
+----------------------
+
+The revision after the first transistor cut added a carrier load on disabled cells and a
+cascode-source pre-charge. It was broken on paper twice more, first the revision as a whole
+(cases 13 to 17) and then its pre-charge set (cases 18 to 21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Off cells at codes 35 to 62. A pre-charge in enabled cells alone leaves a disabled
+       cell's source at vcas - Vth, and the off cell at code 62 would carry the whole drain
+       peak.
+     - high
+     - The pre-charge is timed by its own carrier line and does not depend on en, so every
+       cell's source is lifted, the spare and the off cell at code 62 included.
+     - ``full`` at every corner and both temperature ends (stress_hv, taken over every
+       cascode of the 64 cells, through the 0 to 62 step).
+   * - 14
+     - vdd ring. With a pre-charge the vdd current steps by about 60 mA, and 400 pF through
+       1 nH rings by 35 mV, enough to put a switch gate at 1.32 V at fast.
+     - high
+     - 2 nF of thin-oxide MOS capacitance behind 0.4 ohm beside 147 pF of MIM
+       (spice/pa_decap.spice).
+     - ``full`` at every corner and both temperature ends (stress_lv and stress_lv_all over
+       the whole sequence, after every step).
+   * - 15
+     - The lifted source charge returns to the drain every cycle, about 20% of the drain
+       current, so drain efficiency alone flatters the design.
+     - medium
+     - The rail current and its charge per carrier cycle are printed, and so is the
+       efficiency from every supply beside the drain efficiency.
+     - ``full`` (precharge_ma, precharge_fc, de_all_pct beside de_pct). The datasheet gives
+       both efficiencies.
+   * - 16
+     - The plan fixed the even mode near 4.88 GHz, but the couplings in use put it at 3.5 to
+       4.5 GHz.
+     - medium
+     - The half-winding coupling was chosen on the transistor array for output, stress and
+       efficiency together (0.20), recorded with its frequency in the datasheet and fixed for
+       the drawn array.
+     - ``full`` at every corner (pout_full, stress_hv, de_full); the drain plot in the
+       datasheet.
+   * - 17
+     - CI time. About 30% more transistors and extraction bring CI toward 45 to 50 minutes.
+     - medium
+     - CI time is held under an hour and reported per bench. The sweep's step limit and
+       reltol were compared against cheaper settings on its smallest steps before anything
+       was cut.
+     - CI wall time and each bench's CPU time in the README; the comparison in the design
+       notes.
+   * - 18
+     - The cancelling capacitors carry the source's swing into small logic nodes, and the
+       quoted lv figure covered the switch alone.
+     - high
+     - The cancelling capacitors were left out: the rail's bleed keeps a disabled source at
+       least 80 mV under vdd, so the first enabled cycle stays under the limit without them.
+       A project row holds every thin-oxide device to 1.32 V.
+     - ``full`` at every corner and both temperature ends (stress_lv_all).
+   * - 19
+     - The full bench never stepped straight from 63 to 0 or from 0 to 63, the largest vdd
+       current steps.
+     - high
+     - The sequence is now reset, 0, 62, 63, 32, 0, 63, 0, and vdd is decoupled as in case 14.
+     - ``full`` at every corner and both temperature ends (stress_lv, stress_lv_all).
+   * - 20
+     - Extraction adds drain-to-source coupling that lifts the pre-charged source, and uses
+       up the lv margin.
+     - high
+     - The rail has a fixed bleed of about 14 mA, so it sits at least 80 mV under vdd at
+       every code. The array is drawn and extracted, and the full bench runs on it.
+     - ``full`` on the extracted array (stress_lv, stress_lv_all).
+   * - 21
+     - Power-up with vdd before vdd_pa. vcas turns every cascode on, and the pre-charge PMOS
+       would feed vdd_pa from vdd.
+     - medium
+     - A detector in casc_bias (a divider of vdd_pa into two inverters) holds the pre-charge
+       lines high, and so every pre-charge PMOS off, until the drain supply is up.
+     - ``powerup`` at fast (vdd_pa_lift_v).

@@ -19,3 +19,23 @@ def inline(path, root=ROOT, seen=()):
         else:
             lines.append(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(root), line))
     return "\n".join(lines)
+
+
+def defined(text):
+    """Names of the subcircuits that a SPICE text defines."""
+    return {match.lower() for match in re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", text)}
+
+
+def without(text, names):
+    """The text less the definitions of the named subcircuits, which another file supplies."""
+    names = {name.lower() for name in names}
+    kept, skipping = [], False
+    for line in text.split("\n"):
+        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if start and start[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and re.match(r"\s*\.ends\b", line, re.I):
+            skipping = False
+    return "\n".join(kept)

@@ -11,7 +11,7 @@ F0 = 2.44e9
 
 
 def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer_ps=330, driver_ps=100,
-                 network_ps=60, envelope_ps=300, ampm_deg=5.0):
+                 network_ps=60, envelope_ps=300, ampm_deg=5.0, rail_drop=0.12, feed_ohm=6.0, bleed_ohm=80.0):
     clock = 8 / F0
     time = np.linspace(0, 8 * clock, 8 * 8 * 400 + 1)
     quiet = np.zeros_like(time)
@@ -34,17 +34,26 @@ def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer
         "i(vsupply_pa)": np.full_like(time, -drain_amps),
         "v(supply)": np.full_like(time, vdd),
         "i(vsupply)": np.full_like(time, -core_amps),
-        "v(xpa.xarray.dpcell)": 1.2 + 1.0 * np.sin(2 * math.pi * F0 * time),
-        "v(xpa.xarray.dncell)": 1.2 - 1.0 * np.sin(2 * math.pi * F0 * time),
-        "v(xpa.xarray.vsscell)": quiet,
-        "v(xpa.en1)": np.where(time < 7.2 * clock, vdd, 0.0),
-        "v(xpa.en63)": np.where((time > 4.2 * clock) & (time < 6.2 * clock), vdd, 0.0),
+        "v(xpa.dpcell)": 1.2 + 1.0 * np.sin(2 * math.pi * F0 * time),
+        "v(xpa.dncell)": 1.2 - 1.0 * np.sin(2 * math.pi * F0 * time),
+        "v(xpa.vsscell)": quiet,
+        "v(vdd)": np.full_like(time, vdd),
+        "v(xpa.vpre)": np.full_like(time, vdd - rail_drop),
+        "i(vfeedcopy)": np.full_like(time, 0.1 / feed_ohm),
+        "i(vbleedcopy)": np.full_like(time, 0.1 / bleed_ohm),
     }
+    for line in ("lopcell", "loncell", "prpcell", "prncell"):
+        vectors[f"v(xpa.{line})"] = quiet + 0.6
+    for bit in range(1, 64):
+        vectors[f"v(xpa.en{bit})"] = np.where((time > 4.2 * clock) & (time < 6.2 * clock), vdd, 0.0)
+    vectors["v(xpa.en1)"] = np.where(time < 7.2 * clock, vdd, 0.0)
     for cell in array.cells():
         for side in "pn":
-            vectors[f"v({cell}.gate{side})"] = quiet + 1.0
-            vectors[f"v({cell}.source{side})"] = quiet + 0.3
-    vectors["v(xpa.xarray.xr0c0.gatep)"] = square(gate_s, F0)
+            for name in array.INNER:
+                vectors[f"v({array.inner(cell, name + side)})"] = quiet + 0.6
+            vectors[f"v({array.inner(cell, 'gate' + side)})"] = quiet + 1.0
+            vectors[f"v({array.inner(cell, 'source' + side)})"] = quiet + 0.3
+    vectors[f"v({array.inner('xpa.xarray.xr0c0', 'gatep')})"] = square(gate_s, F0)
     return vectors
 
 
@@ -53,9 +62,14 @@ def test_full_figures_from_known_waveforms():
     pout_w = 1.6**2 / 100
     assert found["pout_dbm"] == pytest.approx(10 * math.log10(pout_w / 1e-3), abs=0.01)
     assert found["de_pct"] == pytest.approx(100 * pout_w / (1.2 * 0.04), rel=1e-3)
+    assert found["de_all_pct"] == pytest.approx(100 * pout_w / (1.2 * 0.07), rel=1e-3)
     assert found["pdc_total_mw"] == pytest.approx(1e3 * 1.2 * 0.07, rel=1e-3)
     assert found["hv_vds_max_v"] == pytest.approx(2.2 - 0.3, abs=1e-3)
     assert found["lv_v_max_v"] == pytest.approx(1.2, abs=1e-3)
+    assert found["lv_all_v_max_v"] == pytest.approx(1.2, abs=1e-3)
+    rail_amps = 0.12 / 6.0 - (1.2 - 0.12) / 80.0
+    assert found["precharge_ma"] == pytest.approx(1e3 * rail_amps, rel=1e-3)
+    assert found["precharge_fc"] == pytest.approx(1e15 * rail_amps / F0, rel=1e-3)
     assert found["ampm_32_63_deg"] == pytest.approx(5.0, abs=0.2)
     assert found["envelope_delay_ps"] == pytest.approx(300, abs=8)
     assert found["carrier_delay_ps"] == pytest.approx(490, abs=5)
@@ -72,18 +86,29 @@ def test_full_timing_follows_each_delay_and_the_sign_of_the_phase():
 def test_full_stress_finds_the_worst_cell_on_either_side(side, other):
     vectors = full_vectors()
     cell = array.cells()[37]
-    vectors[f"v({cell}.source{side})"] = vectors[f"v({cell}.source{side})"] - 0.5
-    vectors[f"v({cell}.gate{other})"] = vectors[f"v({cell}.gate{other})"] + 0.31
+    vectors[f"v({cell}_source{side})"] = vectors[f"v({cell}_source{side})"] - 0.5
+    vectors[f"v({cell}_gate{other})"] = vectors[f"v({cell}_gate{other})"] + 0.31
     found = full_post.figures(vectors)
     assert found["hv_vds_max_v"] == pytest.approx(2.2 - (0.3 - 0.5), abs=1e-3)
     assert found["lv_v_max_v"] == pytest.approx(1.31, abs=1e-3)
-    vectors[f"v({array.cells()[3]}.source{other})"] = vectors[f"v({array.cells()[3]}.source{other})"] + 1.1
+    vectors[f"v({array.cells()[3]}_source{other})"] = vectors[f"v({array.cells()[3]}_source{other})"] + 1.1
     assert full_post.figures(vectors)["lv_v_max_v"] == pytest.approx(1.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("node, expected", [("preg", 1.2 + 0.15), ("load", 1.2 - (-0.15))])
+def test_full_thin_oxide_stress_covers_every_device(node, expected):
+    vectors = full_vectors()
+    cell = array.cells()[50]
+    level = 1.2 + 0.15 if node == "preg" else -0.15
+    vectors[f"v({cell}_{node}n)"] = vectors[f"v({cell}_{node}n)"] * 0 + level
+    found = full_post.figures(vectors)
+    assert found["lv_all_v_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert found["lv_v_max_v"] == pytest.approx(1.2, abs=1e-3)
 
 
 def test_full_fails_without_a_node_or_with_no_drain_power():
     vectors = full_vectors()
-    del vectors[f"v({array.cells()[5]}.gaten)"]
+    del vectors[f"v({array.cells()[5]}_gaten)"]
     with pytest.raises(Exception, match="gaten"):
         full_post.figures(vectors)
     with pytest.raises(measure.MeasureError):

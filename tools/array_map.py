@@ -62,27 +62,14 @@ def write_netlist(rows, path, source):
     enables = " ".join(f"en{bit}" for bit in range(1, CELLS + 1))
     lines = [
         f"* pa_array: written by tools/array_map.py from {source}; edit the table, not this file",
-        f".subckt pa_array {enables} lop lon dp dn vcas vdd vss",
+        f".subckt pa_array {enables} lop lon prp prn dp dn vcas vpre vdd vss",
         "",
         "* unit cells, named by grid position",
     ]
     for name, bit, row, column in rows:
         enable = f"en{bit}" if bit else "vss"
-        lines.append(f"xr{row}c{column} {enable} lop lon dpcell dncell vcas vdd vsscell pa_unit")
-    lines += [
-        "",
-        "* drain buses, carrier tree and ground grid, estimated",
-        "* The buses run on TopMetal1 and TopMetal2 to one edge; 0.3 ohm and 0.3 pF a side, 0.15 ohm of ground grid.",
-        "* The balanced carrier tree adds 0.3 pF to each phase.",
-        "xbusp dpcell dp Rparasitic r=0.3",
-        "xbusn dncell dn Rparasitic r=0.3",
-        "xgrid vsscell vss Rparasitic r=0.15",
-        "xwirep dp vss cparasitic c=300f",
-        "xwiren dn vss cparasitic c=300f",
-        "xwirelop lop vss cparasitic c=300f",
-        "xwirelon lon vss cparasitic c=300f",
-        ".ends pa_array",
-    ]
+        lines.append(f"xr{row}c{column} {enable} lop lon prp prn dp dn vcas vpre vdd vss pa_unit")
+    lines.append(".ends pa_array")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -13,7 +13,7 @@ C {iopin.sym} 0 -200 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 -160 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPA1
 l=0.13u
-w=1.65u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -21,7 +21,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MNA1
 l=0.13u
-w=0.75u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -45,16 +45,16 @@ T {smallest stage, about 3 fF on lo_p / lo_n} -60 160 0 0 0.2 0.2 {}
 T {p/n 2.2 evens rise and fall delay} -60 178 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=MPA2
 l=0.13u
-w=6.6u
-ng=2
+w=13.2u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 100 0 0 {name=MNA2
 l=0.13u
-w=3u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -76,16 +76,16 @@ C {lab_pin.sym} 490 100 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {taper 4 from stage 1} 390 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPA3
 l=0.13u
-w=26.4u
-ng=4
+w=66u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MNA3
 l=0.13u
-w=12u
-ng=2
+w=30u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -107,16 +107,16 @@ C {lab_pin.sym} 940 100 2 0 {name=l18 sig_type=std_logic lab=vss}
 T {taper 4 from stage 2} 840 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=MPA4
 l=0.13u
-w=105.6u
-ng=16
+w=264u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 100 0 0 {name=MNA4
 l=0.13u
-w=48u
-ng=8
+w=120u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -135,11 +135,11 @@ C {lab_pin.sym} 1390 0 2 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1370 130 1 0 {name=l23 sig_type=std_logic lab=vss}
 N 1370 100 1390 100 {}
 C {lab_pin.sym} 1390 100 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {taper 4, drives about 0.5 pF per output} 1290 160 0 0 0.2 0.2 {}
-T {sized for 20-80% edges near 36 ps at tt} 1290 178 0 0 0.2 0.2 {}
+T {taper 4, drives the tree's 1.5 pF and 63 cells per output} 1290 160 0 0 0.2 0.2 {}
+T {2.5 times the first cut: the drawn tree kept lop under 0.8 V at ss 85 C} 1290 178 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MPB1
 l=0.13u
-w=1.65u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -147,7 +147,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=MNB1
 l=0.13u
-w=0.75u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -171,16 +171,16 @@ T {smallest stage, about 3 fF on lo_p / lo_n} -60 520 0 0 0.2 0.2 {}
 T {p/n 2.2 evens rise and fall delay} -60 538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 360 0 0 {name=MPB2
 l=0.13u
-w=6.6u
-ng=2
+w=13.2u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 460 0 0 {name=MNB2
 l=0.13u
-w=3u
-ng=1
+w=6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -202,16 +202,16 @@ C {lab_pin.sym} 490 460 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {taper 4 from stage 1} 390 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 360 0 0 {name=MPB3
 l=0.13u
-w=26.4u
-ng=4
+w=66u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=MNB3
 l=0.13u
-w=12u
-ng=2
+w=30u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -233,16 +233,16 @@ C {lab_pin.sym} 940 460 2 0 {name=l42 sig_type=std_logic lab=vss}
 T {taper 4 from stage 2} 840 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 360 0 0 {name=MPB4
 l=0.13u
-w=105.6u
-ng=16
+w=264u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 460 0 0 {name=MNB4
 l=0.13u
-w=48u
-ng=8
+w=120u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -261,20 +261,20 @@ C {lab_pin.sym} 1390 360 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1370 490 1 0 {name=l47 sig_type=std_logic lab=vss}
 N 1370 460 1390 460 {}
 C {lab_pin.sym} 1390 460 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {taper 4, drives about 0.5 pF per output} 1290 520 0 0 0.2 0.2 {}
-T {sized for 20-80% edges near 36 ps at tt} 1290 538 0 0 0.2 0.2 {}
+T {taper 4, drives the tree's 1.5 pF and 63 cells per output} 1290 520 0 0 0.2 0.2 {}
+T {2.5 times the first cut: the drawn tree kept lop under 0.8 V at ss 85 C} 1290 538 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MPX1
 l=0.13u
-w=6.6u
-ng=2
+w=16.5u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MNX1
 l=0.13u
-w=3u
-ng=1
+w=7.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -297,16 +297,16 @@ T {stage 3 keeper, 1/4 of stage 3} -60 920 0 0 0.2 0.2 {}
 T {cuts the corner spread of p/n skew} -60 938 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 760 0 0 {name=MPX2
 l=0.13u
-w=6.6u
-ng=2
+w=16.5u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 450 860 0 0 {name=MNX2
 l=0.13u
-w=3u
-ng=1
+w=7.5u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -328,16 +328,16 @@ C {lab_pin.sym} 490 860 2 0 {name=l60 sig_type=std_logic lab=vss}
 T {matched to MPX1 / MNX1} 390 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 760 0 0 {name=MPX3
 l=0.13u
-w=21.12u
-ng=4
+w=52.8u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 860 0 0 {name=MNX3
 l=0.13u
-w=9.6u
-ng=2
+w=24u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -360,16 +360,16 @@ T {output keeper, 1/5 of stage 4} 840 920 0 0 0.2 0.2 {}
 T {stronger costs edge rate and power} 840 938 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 760 0 0 {name=MPX4
 l=0.13u
-w=21.12u
-ng=4
+w=52.8u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 860 0 0 {name=MNX4
 l=0.13u
-w=9.6u
-ng=2
+w=24u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -405,3 +405,127 @@ C {sg13g2_pr/cap_cpara.sym} 1350 1120 0 0 {name=C4 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1350 1090 3 0 {name=l79 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 1350 1150 1 0 {name=l80 sig_type=std_logic lab=vss}
 T {output strap, the tree wire is in pa_array} 1410 1110 0 0 0.2 0.2 {}
+C {ipin.sym} -200 -120 0 0 {name=p7 lab=ready}
+C {opin.sym} -100 -120 0 0 {name=p8 lab=prp}
+C {opin.sym} -100 -80 0 0 {name=p9 lab=prn}
+T {pre-charge lines: prp follows lop and prn follows lon, both held high until ready} -60 1260 0 0 0.25 0.25 {}
+T {held high, the cells' pre-charge PMOS stay off while the drain supply is down} -60 1284 0 0 0.2 0.2 {}
+T {same taper and stage count as lop, so the two lines track over corners} -60 1302 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1400 0 0 {name=MPRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 1370 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1370 1430 0 0 {name=l102 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1330 1400 0 0 {name=l103 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1370 1400 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1500 0 0 {name=MNRB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1470 0 0 {name=l105 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 1370 1530 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1330 1500 0 0 {name=l107 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1370 1500 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {NOR of lo_p and readyb} -60 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1620 0 0 {name=MPRp1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1650 0 0 {name=l110 sig_type=std_logic lab=rpstack}
+C {lab_pin.sym} -20 1620 0 0 {name=l111 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 20 1620 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MPRp2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 0 {name=l113 sig_type=std_logic lab=rpstack}
+C {lab_pin.sym} 20 1730 0 0 {name=l114 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} -20 1700 0 0 {name=l115 sig_type=std_logic lab=lo_p}
+C {lab_pin.sym} 20 1700 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 1800 0 0 {name=MNRp1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 1770 0 0 {name=l117 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 140 1830 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 1800 0 0 {name=l119 sig_type=std_logic lab=lo_p}
+C {lab_pin.sym} 140 1800 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1800 0 0 {name=MNRp2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 0 {name=l121 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 260 1830 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1800 0 0 {name=l123 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 260 1800 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {taper 4} 390 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1700 0 0 {name=MPRp3 l=0.13u w=13.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 1670 0 0 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 470 1730 0 0 {name=l126 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 430 1700 0 0 {name=l127 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 470 1700 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 1800 0 0 {name=MNRp3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 1770 0 0 {name=l129 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 470 1830 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 430 1800 0 0 {name=l131 sig_type=std_logic lab=rp1}
+C {lab_pin.sym} 470 1800 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {taper 4} 840 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MPRp4 l=0.13u w=66u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1670 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1730 0 0 {name=l134 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 880 1700 0 0 {name=l135 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 920 1700 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MNRp4 l=0.13u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l137 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 920 1830 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1800 0 0 {name=l139 sig_type=std_logic lab=rp2}
+C {lab_pin.sym} 920 1800 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {half of the lop stage: 63 delay copies and the tree} 1290 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1700 0 0 {name=MPRp5 l=0.13u w=132u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 1670 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1370 1730 0 0 {name=l142 sig_type=std_logic lab=prp}
+C {lab_pin.sym} 1330 1700 0 0 {name=l143 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 1370 1700 0 0 {name=l144 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1800 0 0 {name=MNRp5 l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1770 0 0 {name=l145 sig_type=std_logic lab=prp}
+C {lab_pin.sym} 1370 1830 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1330 1800 0 0 {name=l147 sig_type=std_logic lab=rp3}
+C {lab_pin.sym} 1370 1800 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {NOR of lo_n and readyb} -60 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2020 0 0 {name=MPRn1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1990 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2050 0 0 {name=l150 sig_type=std_logic lab=rnstack}
+C {lab_pin.sym} -20 2020 0 0 {name=l151 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 20 2020 0 0 {name=l152 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MPRn2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l153 sig_type=std_logic lab=rnstack}
+C {lab_pin.sym} 20 2130 0 0 {name=l154 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} -20 2100 0 0 {name=l155 sig_type=std_logic lab=lo_n}
+C {lab_pin.sym} 20 2100 0 0 {name=l156 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 2200 0 0 {name=MNRn1 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 2170 0 0 {name=l157 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 140 2230 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 2200 0 0 {name=l159 sig_type=std_logic lab=lo_n}
+C {lab_pin.sym} 140 2200 0 0 {name=l160 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 2200 0 0 {name=MNRn2 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 2170 0 0 {name=l161 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 260 2230 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2200 0 0 {name=l163 sig_type=std_logic lab=readyb}
+C {lab_pin.sym} 260 2200 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {taper 4} 390 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2100 0 0 {name=MPRn3 l=0.13u w=13.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 2070 0 0 {name=l165 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 470 2130 0 0 {name=l166 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} 430 2100 0 0 {name=l167 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 470 2100 0 0 {name=l168 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2200 0 0 {name=MNRn3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 2170 0 0 {name=l169 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} 470 2230 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 430 2200 0 0 {name=l171 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 470 2200 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {taper 4} 840 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MPRn4 l=0.13u w=66u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 2130 0 0 {name=l174 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 880 2100 0 0 {name=l175 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} 920 2100 0 0 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MNRn4 l=0.13u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 0 {name=l177 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 920 2230 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 2200 0 0 {name=l179 sig_type=std_logic lab=rn2}
+C {lab_pin.sym} 920 2200 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {half of the lop stage: 63 delay copies and the tree} 1290 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2100 0 0 {name=MPRn5 l=0.13u w=132u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 2070 0 0 {name=l181 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1370 2130 0 0 {name=l182 sig_type=std_logic lab=prn}
+C {lab_pin.sym} 1330 2100 0 0 {name=l183 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 1370 2100 0 0 {name=l184 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2200 0 0 {name=MNRn5 l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 2170 0 0 {name=l185 sig_type=std_logic lab=prn}
+C {lab_pin.sym} 1370 2230 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1330 2200 0 0 {name=l187 sig_type=std_logic lab=rn3}
+C {lab_pin.sym} 1370 2200 0 0 {name=l188 sig_type=std_logic lab=vss}

@@ -85,6 +85,68 @@ The first CI run listed the cells' logic check as pending, on the belief that th
 in for it. With no Liberty given, signoff judges that check not applicable, so the row covered
 nothing and failed the run. The row and the cells' stand-in settings were removed.
 
+## Corner closure on the schematic
+
+The first cut missed three corner rows: 12.47 dBm at slow and 85 C, 3.62 V of cascode stress at
+fast and -20 C, and 8.4 to 13.0 deg of AM-PM. The architecture's revision gave the remedy, a
+carrier load on disabled cells for AM-PM and a cascode-source pre-charge that breaks the trade of
+output at slow against stress at fast. We searched with the reduced circuit (benches/reduced.py and
+polar_pa/reduced.py: carrier buffer, bias, wires, transformer and the array as two grouped cells),
+which takes about 25 s a run, and confirmed on the whole circuit. Unless a note says otherwise,
+the figures below are from the reduced circuit on the schematic, with the stress taken over the
+0 to 62 step and the following clocks, and AM-PM as the phase of code 32 less that of code 63, each
+code three clocks after a step from code 0.
+
+### Attempt 1: the pre-charge set
+
+Each cell side got a 2 um PMOS from the rail vpre to the cascode source, gated by a two-inverter
+copy of the NAND and driver delay on its own carrier line (prp, prn), and a 10 fF MIM from its lo
+line to a node that a 6.5 um PMOS ties to vdd while the cell is disabled. The NAND went to 2 um, the
+driver to 12/6 um, the switch to 20 um, and the half-winding coupling to 0.20. The rail is vdd
+through 6 ohm of rsil with a 14 mA bleed, so it sits at least 80 mV under vdd when no cell draws.
+We left out the two cancelling capacitors of the architecture, because the bleed already keeps the
+disabled source under vdd and Magic's MIM generator draws nothing under 6 fF.
+
+- The first pre-charge lines came from a NAND and two inverters ending in 26/12 um. At slow and
+  85 C prp swung only to 0.78 V, the pre-charge PMOS never turned off, vpre fed the switches every
+  cycle and the output fell to 3.2 dBm. The lines now copy the lop chain (a NOR of lo and readyb,
+  then three stages, the last half of lop's), so they track it over corners.
+- vdd rang to 1.315 V after the 0 to 62 step at fast and -20 C with the old 400 pF. It now has
+  2 nF of thin-oxide MOS capacitance behind 0.4 ohm beside 147 pF of MIM (spice/pa_decap.spice),
+  and peaks at 1.261 V.
+- The centre tap rang to 1.389 V after the same step. 880 pF of thick-oxide MOS capacitance
+  behind about 1 ohm took it to 1.308 V and the cascode stress from 3.58 to 3.37 V.
+
+With these, slow and 85 C gave 13.09 dBm, fast and -20 C 3.38 V of cascode stress and 1.278 V on
+the switch, and AM-PM 1.2 to 4.6 deg over the locked corners at both temperature ends. Every other
+thin-oxide device stayed under 1.32 V except the delay copy's output, which a Miller kick from its
+own input lifted to 1.323 V.
+
+### Attempt 2: a wider switch
+
+A 24 um switch gave 13.22 dBm at slow and 85 C (+0.13 dB) and 3.48 V at fast and -20 C (+0.11 V).
+A half-winding coupling of 0.25 instead of 0.20 changed nothing at slow.
+
+### Attempt 3: a later, gentler pre-charge
+
+The delay copy's first inverter got a 0.5 um pull-up (was 1 um) and the second grew to 3/1.5 um.
+The slower edge into the second inverter cut its Miller kick, and the later turn-on lets the drain
+rise before the source is lifted. Slow and 85 C gave 13.37 dBm, fast and -20 C 3.48 V of cascode
+stress, 1.278 V on the switch and 1.291 V on any thin-oxide device, every row on its target before
+extraction. The whole circuit at tt agreed with the reduced circuit within 0.01 dB, 0.02 V and 0.1
+points of efficiency (`signoff sim signoff/polar_pa.toml full --corner tt`: 14.83 dBm, 43.8%,
+3.04 V at 27 C). Its 63 to 32 phase step read 2.2 deg against 0.2 deg in the reduced circuit, which
+measures code 32 three clocks after a step from code 0 rather than half a clock after code 63.
+
+### Carrier load against the crossed corners
+
+The first run of the crossed corners (`make crossed`, below) with the 10 fF load put AM-PM at
+7.4 deg at ss, 1.14 V, -20 C with typical passives and 10.0 deg with bcs passives, against 1.1 to
+2.7 deg elsewhere. The load was too small for the slow transistors, whose drains lead most. At
+14 fF the phase of code 32 against code 63 moved from +7.4 to +5.1 deg at ss cold and from -0.4 to
+-2.9 deg at fast and -20 C, about 0.6 deg per fF at both ends. 15 fF (a 2.92 um MIM) centres the
+two ends near plus and minus 4 deg.
+
 ## Open
 
 - At slow and 85 C the full-code output is 12.47 dBm against 13 dBm. The switch gate's 20 to 80% edges slow
