@@ -43,9 +43,9 @@ rload rf_out 0 50
 * copies of the pre-charge rail's feed and bleed resistors, which give their conductance at the
 * corner, so that the rail current follows from the voltages across the originals
 vprobe probe 0 0.1
-xfeedcopy probe feedcopy 0 rsil w=20e-6 l=15.5e-6
+xfeedcopy probe feedcopy 0 rsil w=20e-6 l=27.3e-6
 vfeedcopy feedcopy 0 0
-xbleedcopy probe bleedcopy 0 rsil w=10e-6 l=110e-6
+xbleedcopy probe bleedcopy 0 rsil w=10e-6 l=194e-6
 vbleedcopy bleedcopy 0 0
 
 .control

@@ -198,7 +198,7 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - Extraction adds drain-to-source coupling that lifts the pre-charged source, and uses
        up the lv margin.
      - high
-     - The rail has a fixed bleed of about 14 mA, so it sits at least 80 mV under vdd at
+     - The rail is fed through 10 ohm and has a fixed bleed of about 8 mA, so it sits at least 80 mV under vdd at
        every code. The array is drawn and extracted, and the full bench runs on it.
      - ``full`` on the extracted array (stress_lv, stress_lv_all).
    * - 21

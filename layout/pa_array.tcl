@@ -16,7 +16,7 @@ set delayn1_w 0.5; set delayn1_l 0.13; set delayn1_nf 1
 set delayp2_w 3;   set delayp2_l 0.13; set delayp2_nf 1
 set delayn2_w 1.5; set delayn2_l 0.13; set delayn2_nf 1
 set load_w 6.5;    set load_l 0.13;    set load_nf 2
-set loadcap_side 2.92
+set loadcap_side 3.75
 set sparecap_side 2.0
 
 # Wires, in um

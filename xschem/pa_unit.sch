@@ -28,7 +28,7 @@ T {0.5 um pull-up slows the rising edge into the second inverter, whose Miller k
 T {otherwise lifts pregp 60 mV above vdd, and it lets the drain rise before the lift} 820 -226 0 0 0.2 0.2 {}
 T {6.5 um holds the load on vdd while disabled, and its junction keeps the floating node} 1220 -340 0 0 0.2 0.2 {}
 T {within 1.32 V of vdd while enabled} 1220 -322 0 0 0.2 0.2 {}
-T {15 fF on lo in disabled cells only: a later carrier at low codes cancels the drains' lead} 1220 -304 0 0 0.2 0.2 {}
+T {24 fF on lo in disabled cells only: a later carrier at low codes cancels the drains' lead} 1220 -304 0 0 0.2 0.2 {}
 T {gate, source and NAND wires, as extracted from the drawn cell} 560 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -440 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 -470 0 0 {name=l1 lab=vdd}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1260 -470 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1260 -410 0 0 {name=l54 lab=loadp}
 C {devices/lab_pin.sym} 1220 -440 0 0 {name=l55 lab=en}
 C {devices/lab_pin.sym} 1260 -440 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1360 -420 0 0 {name=C1 model=cap_cmim w=2.92e-6 l=2.92e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 -420 0 0 {name=C1 model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -450 0 0 {name=l57 lab=lop}
 C {devices/lab_pin.sym} 1360 -390 0 0 {name=l58 lab=loadp}
 C {sg13g2_pr/cap_cpara.sym} 560 -200 0 0 {name=C2 model=cparasitic C=17f spiceprefix=X}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1260 330 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 1260 390 0 0 {name=l116 lab=loadn}
 C {devices/lab_pin.sym} 1220 360 0 0 {name=l117 lab=en}
 C {devices/lab_pin.sym} 1260 360 0 0 {name=l118 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1360 380 0 0 {name=C4 model=cap_cmim w=2.92e-6 l=2.92e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 380 0 0 {name=C4 model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 350 0 0 {name=l119 lab=lon}
 C {devices/lab_pin.sym} 1360 410 0 0 {name=l120 lab=loadn}
 C {sg13g2_pr/cap_cpara.sym} 560 600 0 0 {name=C5 model=cparasitic C=17f spiceprefix=X}

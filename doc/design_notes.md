@@ -102,8 +102,8 @@ code three clocks after a step from code 0.
 Each cell side got a 2 um PMOS from the rail vpre to the cascode source, gated by a two-inverter
 copy of the NAND and driver delay on its own carrier line (prp, prn), and a 10 fF MIM from its lo
 line to a node that a 6.5 um PMOS ties to vdd while the cell is disabled. The NAND went to 2 um, the
-driver to 12/6 um, the switch to 20 um, and the half-winding coupling to 0.20. The rail is vdd
-through 6 ohm of rsil with a 14 mA bleed, so it sits at least 80 mV under vdd when no cell draws.
+driver to 12/6 um, the switch to 20 um, and the half-winding coupling to 0.20. The rail was vdd
+through 6 ohm of rsil with a 14 mA bleed, so it sat at least 80 mV under vdd when no cell drew.
 We left out the two cancelling capacitors of the architecture, because the bleed already keeps the
 disabled source under vdd and Magic's MIM generator draws nothing under 6 fF.
 
@@ -146,6 +146,93 @@ The first run of the crossed corners (`make crossed`, below) with the 10 fF load
 14 fF the phase of code 32 against code 63 moved from +7.4 to +5.1 deg at ss cold and from -0.4 to
 -2.9 deg at fast and -20 C, about 0.6 deg per fF at both ends. 15 fF (a 2.92 um MIM) centres the
 two ends near plus and minus 4 deg.
+
+### What the drawn array added
+
+The first extraction of the drawn array (layout/pa_array.tcl, merged as tools/pa_extract.py does it)
+carried 2.1 pF of wiring on each drain bus, about 1.5 pF on each of the four carrier lines behind
+12.7 ohm of tree, and 17 fF on each switch gate, 31 fF on each cascode source and 11 fF on each NAND
+output. The schematic had estimated 0.3 pF, 0.3 pF and 0.1 ohm, 4 fF and 3 fF. The array's own
+bench (`signoff run signoff/pa_array.toml`) read 13.65, 11.25 and 13.92 dBm at tt, slow and fast,
+against 14.62, 14.43 and 14.59 dBm for the same bench on the schematic. The drain straps are
+TopMetal1 columns 10.7 um wide over the whole array, which is where the drain capacitance comes
+from. The wires of the reduced circuit now carry the drawn values, and the unit cell's wire
+estimates were raised to the drawn ones, so the searches below see the drawn loads.
+
+Three attempts at the full-code output, each on the reduced circuit with the drawn loads:
+
+1. The transformer refitted to the drawn drain capacitance. With the old network (0.57 nH
+   secondary, 4.5 pF) tt gave 13.10 dBm at 23.5% drain efficiency, because the extra 2.1 pF a side
+   detuned the primary. Separate runs showed the drain capacitance was the cause: the carrier lines
+   alone cost only 0.2 dB. A 0.35 nH secondary with 6.5 pF across it gave 14.04 dBm and 38.7% at
+   tt. At slow and 85 C the cells stopped switching altogether (-88 dBm): lop reached only 0.80 V at
+   the cells.
+2. carrier_buf's last two stages made 2.5 times larger (lop stage 264/120 um) and the first two
+   scaled to keep the taper. lop at the cells now swings to 1.01 V at slow and 85 C, and the output
+   there came back to 11.47 dBm. tt gave 14.29 dBm.
+3. The gating NAND made 4 um (was 2 um). Its output had swung only between 0.29 and 0.85 V at slow
+   and 85 C. The output there rose to 12.00 dBm, and further network changes (secondary 0.30 to
+   0.42 nH, 5.5 to 8.5 pF, half-winding coupling 0.10 to 0.20) stayed between 11.4 and 12.0 dBm.
+   tt gave 14.18 dBm and fast and -20 C 3.0 V of cascode stress.
+
+The output at slow and 85 C is limited by the drive of the drawn lines and cells, not by the
+network. What would fix it is a carrier tree with a fraction of the present resistance and
+capacitance (TopMetal2 trunks, narrower row lines) and drain straps a third as wide, both layout
+changes. The row stays open with its figure.
+
+### AM-PM and power after the extraction attempts
+
+With the drawn loads and the stronger NAND and carrier buffer, code 32 led code 63 by 3.5 to 6.2 deg
+over the locked corners (reduced circuit), and the total DC power at tt reached 202 mW against the
+200 mW row. The carrier load went from 15 to 18 fF (3.5 to 5.0 deg) and then to 24 fF (0.3 to
+2.6 deg), a 3.75 um MIM. The secondary MIM moves the phase as much: 5.5 pF put it at 5.1 to
+12.4 deg with 18 fF, and 7.0 pF at -1.5 to 0.3 deg with 24 fF, so the passives corners move
+AM-PM by about 4 deg each way. We kept 6.5 pF. The pre-charge rail's feed went from 6 to 10 ohm
+and its bleed from 14 to 8 mA, which keeps the rail 80 mV under vdd at code 0 and took the total
+power at tt to 195 mW. Cascode stress rose by 0.03 V, to 3.00 V at fast and -20 C.
+
+### Carrier buffer under mismatch
+
+carrier_buf driving the array's lines with signoff's fixed-seed mismatch sample (benches/carrier.sp,
+20 samples a corner) gave p/n skew up to 4.1, 5.3 and 3.1 ps at tt, slow and fast against the 3 ps
+budget, and lop duty from 47.4 to 52.2%, 43.0 to 55.3% and 47.9 to 51.5% against 48 to 52%. The
+kit draws a 2 nm sigma of L and 4 nm of W for every device whatever its size, about 1.5% of drive
+on each 0.13 um device, so wider stages do not help. Splitting the sample showed stage 1 at 0.5 ps,
+stage 2 at 1.0 ps and the last two at 1.0 ps of skew sigma, with the cross-coupled keepers adding
+little on their own. A larger last stage (1.5 times) made the slow corner worse (duty 27 to 59%),
+and a run without the output keepers failed to converge in one sample of 20. The 2.5 times larger
+stages of the extraction attempts are in the present circuit. Longer channels in the first two
+stages or fewer stages are the next step. Both rows stay open.
+
+### NAND stack below ground when a cell is disabled
+
+On the whole circuit at fast and -20 C the node between the NAND's two NMOS went to -0.115 V while
+the NAND output sat at vdd, 1.366 V across the upper NMOS, in every cell that the 32 to 0 and 63 to 0
+steps disabled. The falling enable couples through the lower device's gate-drain capacitance into
+the floating node while lo is low. The reduced circuit never shows it, because its groups never
+disable. Swapping the stack (en on top) made it worse, 1.44 V. The row over every thin-oxide device
+(stress_lv_all) judges it on the drawn array.
+
+### Sweep cost
+
+The top sweep segment (codes 56 to 63, tt, on the schematic before extraction) cost 20.2 CPU
+minutes at the 5 ps step limit and reltol 1e-4. A 10 ps limit cost the same, because the decoder's
+XSPICE devices force trtol to 1 for the whole run and that, not the limit, sets the step.
+reltol 1.5e-4 to 3e-4 saved 19 to 24% but moved the phase by 0.1 to 0.44 deg. `xtrtol=7` saved 35%,
+moved every top step by under 4% of its size (0.992 to 1.031), drain power by 0.15% and the AM-PM
+spread over those codes by 0.007 deg, against a uniform 0.4 deg shift of the phase, which no sweep
+figure uses. The sweep now runs with it, in four segments of 16 codes instead of eight of 8, which
+saves 12 of 88 clocks of lead-in. The full bench kept its setting: 10 ps against 5 ps at fast and
+-20 C changed nothing beyond 0.4 mV and saved 3.5%.
+
+### Power-up with vdd first
+
+benches/powerup.sp ramps vdd at 0.5 ns and vdd_pa 10 ns later, with code 63 out of reset. At fast
+vdd_pa rose by 6.5 mV while it was off, against 37 mV with ready forced high, where the pre-charge
+PMOS fed 23 mA from vdd into the drains. The detector's 0.6 pF filter holds ready about 11 ns after
+vdd_pa is up at fast, and 31 and 35 ns after the start at tt and slow, so the cells run without
+pre-charge for that long after power-up. The bench's 2 ns vdd ramp rings to 1.57 V against the
+2.5 nF of decoupling, which a real supply's ramp would not.
 
 ## Open
 
