@@ -9,7 +9,7 @@ CELLS := pa_unit carrier_buf casc_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build full sweep crossed test pytest signoff generated plots clean
+.PHONY: all build full sweep crossed gate-edges test pytest signoff generated plots clean
 
 all: full
 
@@ -42,9 +42,16 @@ full: build
 sweep: build
 	signoff sim signoff/polar_pa.toml sweep --corner tt
 
-# reduced circuit at the crossed corners; a design check outside CI
+# reduced circuit at the crossed corners, and carrier_buf at sf and fs; a design check outside CI
 crossed: build
 	signoff sim benches/crossed.toml reduced
+	signoff sim benches/crossed.toml carrier --corner sf
+	signoff sim benches/crossed.toml carrier --corner fs
+
+# switch-gate edges at low codes, slow corner at 85 C, and their plot (needs matplotlib)
+gate-edges: build
+	signoff sim benches/crossed.toml gate_edges --corner slow_hot
+	$(PYTHON) tools/gate_edges.py build/signoff/crossed.sim.gate_edges/spec/gate_edges/slow_hot
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -43,7 +43,7 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_out) v(lo_p) v(supply) v(vdd) v(vdd_pa) i(vsupply_pa) v(xpa.ready) v(xpa.prp) v(xpa.prn) v(xpa.en1) v(xpa.en63)
-save v(xpa.vpre) v(xpa.vcas) v(xpa.dp) v(xpa.xarray.xr0c0.sourcep) v(xpa.xarray.xr0c0.pregp) v(xpa.xarray.xr0c0.pregn)
+save v(xpa.vpre) v(xpa.vcas) v(xpa.dp) v(xpa.xarray.xr0c0_sourcep) v(xpa.xarray.xr0c0_pregp) v(xpa.xarray.xr0c0_pregn)
 tran 2p 29.508n 0 5p
 set filetype=binary
 write powerup.raw
@@ -56,8 +56,8 @@ meas tran vdd_pa_back_a max i(vsupply_pa) from=0 to=10.5n
 let vdd_pa_back_ma = 1e3*vdd_pa_back_a
 print vdd_pa_back_ma
 meas tran ready_low_v max v(xpa.ready) from=3n to=10.5n
-let vsgp = v(xpa.vpre)-v(xpa.xarray.xr0c0.pregp)
-let vsgn = v(xpa.vpre)-v(xpa.xarray.xr0c0.pregn)
+let vsgp = v(xpa.vpre)-v(xpa.xarray.xr0c0_pregp)
+let vsgn = v(xpa.vpre)-v(xpa.xarray.xr0c0_pregn)
 meas tran precharge_vsgp_v max vsgp from=0 to=10.5n
 meas tran precharge_vsgn_v max vsgn from=0 to=10.5n
 meas tran en63_high_v min v(xpa.en63) from=7n to=10.5n

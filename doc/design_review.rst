@@ -68,11 +68,13 @@ First review
        aim.
      - medium
      - Segments and codes run side by side, and circuit faults aim at short rows.
-     - CI wall time in the README. The planted faults are not built yet.
+     - CI wall time in the README. The two circuit faults built so far aim at the array's own
+       row (array_pout, about 2 CPU minutes a corner). The model's fault waits for the model.
    * - 8
      - Sweep cost over the default run limit.
      - medium
-     - minutes = 60 on the sweep, segments side by side.
+     - Segments side by side, now four of 16 codes with xtrtol = 7, and minutes = 100 on
+       the sweep.
      - ``sweep`` run times in the CI log and the README.
    * - 9
      - AM-PM margin at slow against 8 deg.
@@ -98,12 +100,13 @@ Second review
        At code 63 a cell side is only about 2 ohm, so 0.5 ohm of bus and ground grid costs
        about 0.15 dB and flatters efficiency.
      - medium
-     - The array netlist carries the bus and grid resistance as kit Rparasitic elements
-       (0.3 ohm on each drain bus, 0.15 ohm of ground grid), so ``full`` and ``sweep``
-       already pay for it on the schematic. The extracted netlist must add the series
-       resistance of dp, dn, vss and the carrier tree from the drawn geometry.
-     - ``full`` and ``sweep`` on the schematic. The extracted part waits for the layout and
-       is on the pending list.
+     - tools/pa_wires.py writes the series resistance of dp, dn, vss and the four carrier
+       trees from the drawn widths, lengths and vias into spice/pa_array_wires.spice as kit
+       Rparasitic elements (drain buses 0.37 and 0.32 ohm, ground 0.18 ohm, carrier trees
+       12.4 to 13.2 ohm), and the top level places them between the extracted array and the
+       rest.
+     - ``full`` and ``sweep`` on the extracted array; ``make`` rebuilds the wire file from the
+       drawing and compares it.
    * - 11
      - AM-PM at ss and 85 C, where the sweep does not run. R_u near 220 ohm there scales the
        7 deg of the cold corner to about 8.6 deg.
@@ -168,8 +171,9 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
        4.5 GHz.
      - medium
      - The half-winding coupling was chosen on the transistor array for output, stress and
-       efficiency together (0.20), recorded with its frequency in the datasheet and fixed for
-       the drawn array.
+       efficiency together (0.20). With the drawn drain buses the network was refitted once
+       (0.35 nH secondary, 6.5 pF), which puts the even mode near 3.9 GHz. Both are recorded in
+       the datasheet and fixed for the drawn array.
      - ``full`` at every corner (pout_full, stress_hv, de_full); the drain plot in the
        datasheet.
    * - 17
@@ -184,9 +188,11 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - The cancelling capacitors carry the source's swing into small logic nodes, and the
        quoted lv figure covered the switch alone.
      - high
-     - The cancelling capacitors were left out: the rail's bleed keeps a disabled source at
-       least 80 mV under vdd, so the first enabled cycle stays under the limit without them.
-       A project row holds every thin-oxide device to 1.32 V.
+     - The cancelling capacitors were left out. The rail's bleed keeps a disabled source at
+       least 80 mV under vdd, so the switch stays under the limit without them. A project row
+       holds every thin-oxide device to 1.32 V. On the drawn array it is missed by the NAND's
+       stack node and by the enable, which the floating carrier-load node couples above vdd,
+       and it stands in the pending list.
      - ``full`` at every corner and both temperature ends (stress_lv_all).
    * - 19
      - The full bench never stepped straight from 63 to 0 or from 0 to 63, the largest vdd

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Switch-gate and carrier edges of the enabled cells at low codes and at back-off, on the reduced circuit."""
 
-# The runs behind doc/gate_edges.png: a command bench "python3 tools/gate_edges.py --simulate" with the
-# cells pa_unit, carrier_buf, casc_bias and sg13g2_buf_1, through "signoff sim CONFIG BENCH --corner slow
-# --at temp=85" on the schematic. Each code steps in from code 0 at one clock and runs to four.
+# doc/gate_edges.png comes from `make gate-edges`, the bench gate_edges of benches/crossed.toml at its
+# corner slow_hot. Each code steps in from code 0 at one clock and runs to four.
 
 import argparse
 import concurrent.futures

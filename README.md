@@ -4,67 +4,87 @@ polar_pa is the transmit power amplifier of a 2.4 GHz WLAN radio on IHP SG13G2. 
 RF-DAC at 2.44 GHz: a registered decoder turns the amplitude code into 63 thermometer enables, each
 enable gates one differential current-mode inverse Class-D cell driven by the phase-modulated
 carrier, and the cells' drains are summed in a centre-tapped 1.8:1 transformer into 50 ohm. Each
-cell is an sg13_lv_nmos switch under an sg13_hv_nmos cascode whose gate sits on the supply.
+cell side is an sg13_lv_nmos switch under an sg13_hv_nmos cascode whose gate sits on the supply. A
+small PMOS lifts each cascode's source toward a rail while its drain is high, timed by its own
+carrier line, so the cascode carries less of the drain peak. A disabled cell hangs a small MIM on
+its carrier line, which cancels the phase lead of the drains at low codes.
 
 ```
  code[5:0] ──►┌──────────┐ en[63:1] ┌────────────────────────────┐  dp ┌────────────┐
  clk, rst_n ─►│ therm_dec│─────────►│ pa_array: 63 x pa_unit     │────►│  pa_xfmr   │
               └──────────┘  (kit    │  NAND(en, lo) ► driver ►   │  dn │ 1.8:1, k .8│──► rf_out
  lo_p, lo_n ─►┌───────────┐ buffers)│  lv switch + hv cascode    │────►│ Q 12, MIM  │    (50 ohm)
-              │carrier_buf│────────►│  (gate = vcas)             │     │ centre tap │
-              └───────────┘ lop,lon └─────────────▲──────────────┘     └─────▲──────┘
-                              ┌─────────┐  vcas   │                        vdd_pa
-                     vdd ────►│casc_bias│─────────┘
+              │carrier_buf│────────►│  pre-charge PMOS, carrier  │     │ centre tap │
+              └───────────┘ lop,lon │  load in disabled cells    │     └─────▲──────┘
+                   ▲        prp,prn └──────────▲──────▲────────┘           vdd_pa
+                   │ ready    ┌─────────┐ vcas │ vpre │
+                   └──────────│casc_bias│──────┴──────┘
+                     vdd ────►│ detector│◄──── vdd_pa
                               └─────────┘
 ```
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The review of the plan, with the run that
 covers each finding, is [doc/design_review.rst](doc/design_review.rst), and the failures met on the
-way are in [doc/design_notes.md](doc/design_notes.md).
+way, with every attempt at a missed row, are in [doc/design_notes.md](doc/design_notes.md).
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with junction areas and estimated
-wire loads), because the array is not drawn yet. The decoder's RTL runs in Icarus inside ngspice
-and reaches the cells through the kit's sg13g2_buf_1. Supplies are fed through 1 nH and 0.1 ohm.
-The full bench runs reset, code 0, 62, 63, 32 and 0; the sweep bench runs codes 0 to 63 through the
-decoder in eight segments. Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs)
-and fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs each corner at -20 C and
-85 C. A figure marked open is on the pending list.
+The array in every figure below is the drawn one: the merged extraction of layout/pa_array.tcl,
+with the series resistance of its buses and trees from the drawing. carrier_buf, casc_bias, the
+decoder's enable buffers, the transformer and the decoupling are schematics and SPICE. The
+decoder's RTL runs in Icarus inside ngspice. Supplies are fed through 1 nH and 0.1 ohm. The full
+bench runs reset, code 0, 62, 63, 32, 0, 63 and 0, and the sweep runs codes 0 to 63 through the
+decoder in four segments. Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and
+fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs each corner at -20 C and 85 C.
+A figure marked open is on the pending list.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| full-code output (dBm), own temperature | 14 at tt | 14.50 | 13.46 | 14.65 | full |
-| full-code output (dBm), -20 C / 85 C | 13 | 14.83 / 13.99 | 13.46 / 12.47 (open) | 15.43 / 14.65 | full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 43.2 / 35.4 | 42.1 / 33.7 | 39.4 / 33.4 | full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 101.7 | 77.5 | 123.5 | full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.99 / 2.67 | 2.26 / 2.02 | 3.62 (open) / 3.16 | full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.235 / 1.225 | 1.172 / 1.154 | 1.296 / 1.287 | full |
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.79 / 13.92 (14.43 at 27 C) | 13.60 / 12.49 (open) | 15.38 / 14.61 | full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 42.6 / 32.8 | 38.6 / 28.8 (open) | 40.9 / 32.6 | full |
+| efficiency from every supply (%), -20 C / 85 C | | 15.8 / 12.9 | 15.5 / 12.0 | 15.2 / 12.6 | full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 190.9 | 147.5 | 229.3 | full |
+| pre-charge rail current at code 63 (mA), own temperature | | 5.1 | 0.0 | 7.5 | full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.68 / 2.45 | 2.46 / 2.16 | 2.93 / 2.67 | full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.261 / 1.220 | 1.183 / 1.158 | 1.277 / 1.270 | full |
+| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.341 / 1.333 (open) | 1.270 / 1.269 | 1.420 / 1.397 (open) | full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 4.03 / 4.92 | 6.01 / 4.45 | 3.55 / 3.89 | full |
 | rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 8.43 (open) | 12.97 (open) | 6.73 | sweep |
-| code nearest 6 dB back-off | | 13 | 17 | 12 | sweep |
-| drain efficiency at that code (%) | 18 | 24.2 | 24.3 | 20.3 | sweep |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 7.65 / 9.61 (open) | 12.64 / 12.75 (open) | 5.01 / 6.47 | full |
-| envelope delay from the loading clk edge (ps), -20 C / 85 C | | 655 / 673 | 938 / 954 | 566 / 587 | full |
-| carrier delay, lo_p to rf_out (ps), -20 C / 85 C | | 369 / 385 | 474 / 492 | 288 / 306 | full |
+| AM-PM, codes 32 to 63 (deg) | 8 | 3.76 | 6.50 | 3.10 | sweep |
+| code nearest 6 dB back-off | | 15 | 19 | 14 | sweep |
+| drain efficiency at that code (%) | 18 | 20.2 | 20.3 | 17.6 (open) | sweep |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.85 | 3.50 (open) | 0.79 | unit_mismatch |
+| unit-cell phase sigma, 40 seeds (deg) | | 0.62 | 1.37 | 0.68 | unit_mismatch |
+| carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | carrier |
+| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.9 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
+| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.6 | powerup |
+| array alone at code 63 (dBm) | 10, project row | 14.65 | 14.00 | 14.70 | array |
 | 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
 
-Every figure comes from one run of `.ci/run` on a clean clone of this circuit on this machine,
-whose `signoff run signoff/polar_pa.toml` ended in SIGNOFF OPEN. The slow corner's own temperature
-is -20 C and the fast corner's 85 C, so their own-temperature figures repeat one of the two
-temperature columns. Each figure is from the schematic.
+The figures come from one run of `.ci/run` on a clean clone of commit 887f2d1 on this machine.
+That run ended in SIGNOFF FAIL for two reasons that were then mended. The full bench's fast corner
+at -20 C ran past signoff's default limit of 30 minutes and gave no figures, so its column comes
+from `signoff sim signoff/polar_pa.toml full --corner fast --at temp=-20` on the same circuit, and
+the bench now allows 75 minutes. The power-up deck probed the array's inner nets by their schematic
+names and gave no figure in that run. Its figure comes from the same deck run again with the
+drawn names (`signoff sim signoff/polar_pa.toml powerup --corner fast`). pa_array's own
+configuration passed whole in that run: DRC, LVS, extraction, its output row and both planted
+faults. The slow corner's own temperature is -20 C and the fast corner's 85 C, so their
+own-temperature figures repeat one of the two temperature columns.
 
-That CI run took 2294 s (38 minutes) of wall time on 8 cores. One point of the full bench costs
-about 7 CPU minutes (26 ns of transient at about 13 s per ns), and signoff runs seven points. The
-sweep cost 86, 77 and 83 CPU minutes at tt, slow and fast, in eight segments of 39 ns run side by
-side.
+The CI run took 67 minutes of wall time on 8 cores, more than the hour it must stay under: pa_array's
+configuration took 8 minutes and polar_pa's benches 58. One point of the full bench costs about 16
+CPU minutes on the extracted array (34 ns of transient, seven points), the sweep 97, 91 and 95 CPU
+minutes at tt, slow and fast, the mismatch bench 5, 5 and 6, the carrier bench about 2 a corner,
+the power-up bench about 15 and the array's own bench about 3 a corner. The sweep is the bulk, and
+its cost is set by the decoder's XSPICE devices, which hold trtol at 1 (design notes).
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd_pa | supply | drain supply at the transformer centre tap, 1.14 to 1.26 V |
-| vdd | supply | decoder, carrier chain, gates, drivers and cascode bias, same range |
+| vdd | supply | decoder, carrier chain, gates, drivers, bias and pre-charge rail, same range |
 | vss | ground | one ground for the core and the secondary |
 | lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels |
 | clk | input | 305 MHz amplitude clock, a fixed phase of the carrier divided by 8 |
@@ -75,14 +95,18 @@ side.
 ## Building and testing
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its XSPICE Icarus bridge,
-Icarus Verilog, xschem, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that
-judges every row of the specification. Only a last line of `SIGNOFF PASS` from `signoff` is a
-sign-off. While rows stand on the pending list it ends in `SIGNOFF OPEN`.
+Icarus Verilog, xschem, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the
+sign-off command that judges every row of the specification and the drawn array's DRC, LVS and
+extraction. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While rows stand on
+the pending list it ends in `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, compiles the decoder and runs the full bench at tt |
+| `make` | netlists the schematics, draws and extracts the array, compiles the decoder and runs the full bench at tt |
+| `make layout`, `make extract` | the array's layout from layout/pa_array.tcl, and its merged extraction |
 | `make sweep` | runs the code sweep at tt |
+| `make crossed` | runs the reduced circuit and the carrier buffer at the crossed corners (outside CI) |
+| `make gate-edges` | switch-gate edges at low codes at the slow corner and 85 C, and their plot |
 | `make test` | builds everything from source, runs the pytest tests and `signoff run` on each configuration in signoff/, then prints the pending list |
 | `make plots` | redraws the datasheet plots from the runs in build/signoff (needs matplotlib) |
 
@@ -91,20 +115,20 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 ## Open items
 
 [signoff/pending](signoff/pending) lists every row that is not met yet, with its figure and reason,
-and every part of the specification not built yet: the drawn array with its DRC, LVS and extraction,
-the EVM model, the decoder's self-checking bench and its OpenROAD flow, and the four planted faults.
+and every part of the specification not built yet: the EVM model, the decoder's self-checking bench
+and its OpenROAD flow, and the two planted faults that wait for them.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: pa_unit, carrier_buf, casc_bias |
-| spice/ | pa_array (written from the bit-to-position table), pa_xfmr, therm_dec's co-simulation view, polar_pa |
+| spice/ | pa_array (written from the bit-to-position table), its wire resistances (written from the drawing), pa_xfmr, the vdd decoupling, therm_dec's co-simulation view, polar_pa |
 | rtl/ | therm_dec in SystemVerilog |
-| layout/ | the bit-to-position table of the array |
-| benches/ | the full deck, its measurement, and the sweep command |
-| polar_pa/ | measurement code shared by the benches |
-| tests/ | pytest tests of the measurements; tests/cases holds inputs that the project writes |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tools/ | the array table and netlist writer, and the plot script |
+| layout/ | the array's Magic script, its make rules and the bit-to-position table |
+| benches/ | the full deck and its measurement, the sweep, the array's own bench, the mismatch, carrier and power-up benches, the reduced circuit and the crossed corners |
+| polar_pa/ | measurement code, the reduced circuit and the mismatch run, shared by the benches |
+| tests/ | pytest tests of the measurements; tests/cases holds inputs that the project writes, tests/faults the planted faults |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tools/ | the array table and netlist writer, the merged extraction, the wire-resistance writer, the plot scripts |
 | doc/ | datasheet, design review, design notes, plots, and the transformer calculation |

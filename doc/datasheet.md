@@ -4,7 +4,7 @@ polar_pa is a 6-bit polar RF-DAC that works as the transmit power amplifier of a
 on IHP SG13G2. The phase-modulated carrier arrives at lo_p and lo_n, and a 6-bit amplitude code
 selects how many of 63 identical current-mode inverse Class-D cells follow it. The cells' drains are
 summed in a centre-tapped 1.8:1 transformer that drives 50 ohm. Every figure in this sheet names the
-run that made it. All of them come from the schematic, because the array is not drawn yet.
+run that made it and says whether the array in it was the drawn, extracted one or the schematic.
 
 ## Operation
 
@@ -17,19 +17,27 @@ With N cells enabled, the differential drain amplitude follows
     V_p(N) = pi VDD N / (N + k0),    k0 = pi^2 R_u / (2 R_p)
 
 where R_u is one cell side's on-resistance (switch and cascode) and R_p the differential load that
-the transformer presents. At tt we measured R_u = 131 ohm in a DC run of one cell side at 0.1 V (a scratch
-deck, not kept), 159 ohm at ss, 1.14 V, -20 C and 204 ohm at ss, 1.14 V, 85 C.
+the transformer presents.
 
-The output network is tuned on the secondary. A 4.5 pF MIM sits across the secondary, and the
-primary is tuned by the array's own drain capacitance. The two half-windings of the primary are
-weakly coupled (0.12), which sets the even-mode inductance that shapes the drains near 2f0.
+Two additions keep the cells inside their limits over the corners. While a drain is high, a 2 um
+PMOS lifts its cascode's source toward the rail vpre, so the cascode carries the drain peak less
+the lift instead of less vcas - Vth. Its gate comes from a two-inverter copy of the NAND and driver
+delay, fed by its own carrier lines (prp, prn), so it acts in disabled cells too. The rail is vdd
+through 10 ohm with an 8 mA bleed, which keeps it 80 mV under vdd when no cell draws. Every lifted
+source returns its charge to the drain when the drain next falls, and the full bench prints that
+current. Second, each disabled cell hangs a 24 fF MIM on each carrier line through a PMOS that its
+enable turns off. The carrier therefore reaches the switches later at low codes, which cancels the
+drains' phase lead there and holds AM-PM over codes 32 to 63.
+
+casc_bias also watches vdd_pa. Until the drain supply is up, its detector holds the pre-charge
+lines high, so no pre-charge PMOS can feed the drains from vdd at power-up.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd_pa | supply | drain supply at the transformer centre tap, 1.14 to 1.26 V |
-| vdd | supply | decoder, carrier chain, gates, drivers and cascode bias, same range |
+| vdd | supply | decoder, carrier chain, gates, drivers, bias and pre-charge rail, same range |
 | vss | ground | one ground for the core and the secondary |
 | lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels |
 | clk | input | 305 MHz amplitude clock, a fixed phase of the carrier divided by 8 |
@@ -37,39 +45,150 @@ weakly coupled (0.12), which sets the even-mode inductance that shapes the drain
 | code[5:0] | input | amplitude code, sampled on the rising edge of clk |
 | rf_out | output | single-ended output into 50 ohm |
 
+## Operating conditions
+
+| condition | range |
+|---|---|
+| vdd and vdd_pa | 1.14 to 1.26 V |
+| temperature | -20 to 85 C |
+| load | 50 ohm at rf_out |
+| carrier | 2.44 GHz, CMOS levels, from a 50 ohm source with 25 ps edges in the benches |
+| power-up | either supply first; the pre-charge waits for vdd_pa |
+
+## Figures
+
+Each figure is the worst over the runs named, with the drawn array extracted. The tt column is at
+27 C unless two temperatures are given. Where two efficiencies are given, the first is drain
+efficiency as the specification defines it (output over the drain supply's power) and the second
+counts every supply, the pre-charge rail's charge, which returns to the drains every cycle, among
+them. The figures come from the CI run and single-bench runs that the README names.
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.79 / 13.92 (14.43 at 27 C) | 13.60 / 12.49 (open) | 15.38 / 14.61 | full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 42.6 / 32.8 | 38.6 / 28.8 (open) | 40.9 / 32.6 | full |
+| efficiency from every supply (%), -20 C / 85 C | | 15.8 / 12.9 | 15.5 / 12.0 | 15.2 / 12.6 | full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 190.9 | 147.5 | 229.3 | full |
+| pre-charge rail current at code 63 (mA), own temperature | | 5.1 | 0.0 | 7.5 | full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.68 / 2.45 | 2.46 / 2.16 | 2.93 / 2.67 | full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.261 / 1.220 | 1.183 / 1.158 | 1.277 / 1.270 | full |
+| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.341 / 1.333 (open) | 1.270 / 1.269 | 1.420 / 1.397 (open) | full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 4.03 / 4.92 | 6.01 / 4.45 | 3.55 / 3.89 | full |
+| rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
+| AM-PM, codes 32 to 63 (deg) | 8 | 3.76 | 6.50 | 3.10 | sweep |
+| code nearest 6 dB back-off | | 15 | 19 | 14 | sweep |
+| drain efficiency at that code (%) | 18 | 20.2 | 20.3 | 17.6 (open) | sweep |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.85 | 3.50 (open) | 0.79 | unit_mismatch |
+| unit-cell phase sigma, 40 seeds (deg) | | 0.62 | 1.37 | 0.68 | unit_mismatch |
+| carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | carrier |
+| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.9 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
+| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.6 | powerup |
+| array alone at code 63 (dBm) | 10, project row | 14.65 | 14.00 | 14.70 | array |
+| 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
+
+
+## Output network
+
+The shunt MIM sits across the secondary, and the primary is tuned by the array's own drain
+capacitance, which the drawn buses raise by 2.1 pF a side. The network was therefore refitted on the
+array with the drawn loads: secondary 0.35 nH, primary 1.13 nH (1.8:1), coupling 0.8, 6.5 pF across
+the secondary, half-winding coupling 0.20. The even-mode inductance at each drain is then about
+0.43 nH, which resonates near 3.9 GHz with the drains' off-state capacitance of about 3.9 pF a side.
+The coils are modelled with the kit metal's temperature coefficient, so their Q is 12 at 27 C and
+about 10 at 85 C, as a real coil would lose Q when hot. The centre tap is fed through 50 pH, with
+five undamped 70 um MIM units and 880 pF of thick-oxide MOS capacitance behind about 1 ohm.
+
+## Decoupling and MIM area
+
+| where | MIM | MOS capacitance |
+|---|---|---|
+| vdd (spice/pa_decap.spice) | 20 units of 70 um, 147 pF, 0.098 mm2 | 2 nF thin oxide behind 0.4 ohm, 0.165 mm2 |
+| vcas (casc_bias) | none | about 380 pF thin oxide, 0.032 mm2 |
+| vpre (casc_bias) | none | about 120 pF thin oxide, 0.010 mm2 |
+| centre tap (pa_xfmr) | 5 units of 70 um, 37 pF, 0.025 mm2 | 880 pF thick oxide behind 1 ohm, 0.175 mm2 |
+| secondary tuning | 6.5 pF, 0.004 mm2 | |
+| array (128 carrier loads) | 0.0018 mm2 | |
+| detector filter | 0.6 pF, 0.0004 mm2 | |
+
+The MIM adds up to about 0.13 mm2, under the kit's recommended 0.175 mm2 per chip (rule MIM.gR).
+
+## Layout
+
+The drawn core is pa_array, 534 by 489 um (0.26 mm2): 63 cells and the spare in an 8 by 8 grid in
+the order of layout/array_map.csv, inside a ring of dummies that hold only the output devices with
+every terminal on vss, all in one orientation. Each cell is 53.4 by 43.3 um. The drains run on
+TopMetal1 straps to two TopMetal2 trunks that leave the top edge toward the transformer, the four
+carrier lines arrive through balanced H-trees whose leaves the row lines short, and vdd, vpre, vcas
+and vss are grids. The layout is drawn by a Magic script on the kit's generators, and signoff
+judges it DRC clean, LVS matched and extracted.
+
+![pa_array](pa_array.png)
+
+The series resistance of the drawn wires, from tools/pa_wires.py: drain buses 0.37 and 0.32 ohm,
+ground grid 0.18 ohm, carrier trees 12.4 to 13.2 ohm. The merged extraction adds 2.1 pF to each
+drain and about 1.5 pF to each carrier line.
+
 ## Timing of amplitude against phase
 
 The code is sampled on a rising clk edge, and the enables change on the next rising edge, one
 clock (3.28 ns) later plus the flop's clock-to-Q and the enable buffer. The full bench measures the
-two paths from the pins. The envelope delay runs from the clk edge that loads the enables to half
-of the new amplitude at rf_out, and the carrier delay from a lo_p edge to rf_out at code 63.
+two paths from the pins on the extracted array. The envelope delay runs from the clk edge that loads
+the enables to half of the new amplitude at rf_out, and the carrier delay from a lo_p edge to
+rf_out at code 63.
 
 | corner, temperature | envelope delay (ps) | carrier delay (ps) | phase change after the sampling edge (ns) |
 |---|---|---|---|
-| tt, 27 C | 662 | 375 | 3.57 |
-| slow, -20 C | 938 | 474 | 3.74 |
-| slow, 85 C | 954 | 492 | 3.74 |
-| fast, -20 C | 566 | 288 | 3.56 |
-| fast, 85 C | 587 | 306 | 3.56 |
+| tt, 27 C | 875 | 394 | 3.76 |
+| tt, -20 C | 860 | 387 | 3.75 |
+| tt, 85 C | 893 | 405 | 3.77 |
+| slow, -20 C | 1199 | 519 | 3.96 |
+| slow, 85 C | 1244 | 918 | see below |
+| fast, -20 C | 650 | 304 | 3.63 |
+| fast, 85 C | 779 | 322 | 3.74 |
 
-The last column is one clock plus the envelope delay less the carrier delay. It is when the
-baseband should change the carrier's phase at lo_p so that amplitude and phase of a symbol meet at
-rf_out. We publish one value, 3.65 ns after the rising clk edge that samples the code, which
-leaves at most 95 ps of skew at any corner. The EVM model must apply that remaining skew. The
-decoder view carries the kit flop's typical clock-to-Q at every corner, so the slow and fast
-envelope delays move only with the enable buffers and the cells. The figures come from the same
-CI run as the README's table, on the schematic.
+The last column is one clock plus the envelope delay less the carrier delay, the moment at which
+the baseband should change the carrier's phase at lo_p so that amplitude and phase of a symbol meet
+at rf_out. The carrier delay at slow and 85 C reads one carrier period (410 ps) above the trend of
+the other corners, so its edge pairing most likely slipped by a period, as it once did at the slow
+corner before; taken as 508 ps it gives 4.02 ns. We publish one value, 3.82 ns after the rising clk
+edge that samples the code, which leaves at most 0.2 ns of skew at any corner, twice what the
+schematic left, because the drawn lines slow the slow corner's envelope. The EVM model must apply
+that skew.
 
 ## Plots
 
-Both plots are from the schematic, drawn by `make plots` (tools/plots.py) from the same CI run as
-the README's table. The drains are from the full bench at tt, in the last half of the code-63
-window. The transfer curves are from the sweep bench at each corner, one point a code, with the
-phase taken against code 63.
+The drains are from the full bench at tt on the extracted array, in the last half of the
+code-63 window. The transfer curves are from the sweep bench at each corner, one point a code, with
+the phase taken against code 63. Both are drawn by `make plots` (tools/plots.py) from the CI run
+that the README names.
 
 ![Drains at code 63](drain_full_code.png)
 
 ![AM-AM and AM-PM](am_am_pm.png)
+
+With up to 62 disabled cells loading lop and lon, the enabled cells' switch gates are slowest at low
+codes. At the slow corner and 85 C, on the reduced circuit with the drawn loads (`make
+gate-edges`), lop swings from 0.16 to 0.87 V at the cells with 85 ps edges at codes 1 to 17, and the
+enabled switch gates reach 1.09 to 1.11 V with 72 to 75 ps rises and 57 ps falls. Drain efficiency
+there is 13.5% at code 13 and 17.1% at code 17, which is why the back-off efficiency is tight.
+
+![Switch-gate edges at low codes](gate_edges.png)
+
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| one column's drain straps joined to the opposite trunks | tests/faults/swapped_trunk.patch | LVS of pa_array |
+| every n-side NAND gated by lop instead of lon, in schematic and layout alike | tests/faults/nand_on_lop.patch | array_pout, the array's own output row |
+
+## Open items
+
+signoff/pending lists every row not met, with its figure and reason. On the drawn array these
+are the full-code output and drain efficiency at slow and 85 C, the back-off efficiency at fast,
+the thin-oxide row (the enable and the NAND stack), the unit-cell amplitude spread at slow, and the
+carrier buffer's skew and duty under mismatch. Two crossed corners miss too: AM-PM at ss with
+typical or bcs passives, and drain efficiency at ff with wcs passives. The EVM model, the decoder's
+own bench and its OpenROAD flow are not built yet.
 
 ## Changes from the 65 nm form
 
@@ -77,6 +196,7 @@ phase taken against code 63.
 |---|---|---|
 | 8 bits, 15 thermometer and 4 binary cells | 6 bits, 63 thermometer cells | every step is one unit, with no binary weighting to match |
 | 2:1 transformer, primary tuned, 1 V | 1.8:1, secondary tuned, 1.2 V | with coupling 0.8 and Q 12, primary tuning leaves too little output |
-| thin-oxide cascode | sg13_hv cascode, gate on vdd | the drains swing beyond any thin-oxide device |
+| thin-oxide cascode | sg13_hv cascode, gate on vdd, source pre-charged | the drains swing beyond any thin-oxide device, and the lift keeps the cascode under 3.6 V at fast |
+| none | carrier load on disabled cells | the hv cascodes' capacitance makes the drains lead at low codes |
 | off-chip lookup predistortion, measured | static lookup of the simulated corner table in the model | the figures here are before trim or predistortion |
 | FIR filter, LVDS receivers, CML carrier receiver | none | outside this IP |

@@ -175,8 +175,10 @@ Three attempts at the full-code output, each on the reduced circuit with the dra
    0.42 nH, 5.5 to 8.5 pF, half-winding coupling 0.10 to 0.20) stayed between 11.4 and 12.0 dBm.
    tt gave 14.18 dBm and fast and -20 C 3.0 V of cascode stress.
 
-The output at slow and 85 C is limited by the drive of the drawn lines and cells, not by the
-network. What would fix it is a carrier tree with a fraction of the present resistance and
+The whole circuit on the extracted array then gave 14.43 dBm at tt, 12.49 dBm and 28.8% at slow
+and 85 C and 13.60 dBm at slow and -20 C in the CI run, 0.25 to 0.5 dB above the reduced circuit's
+figures. The output at slow and 85 C is limited by the drive of the drawn lines and cells, not by
+the network. What would fix it is a carrier tree with a fraction of the present resistance and
 capacitance (TopMetal2 trunks, narrower row lines) and drain straps a third as wide, both layout
 changes. The row stays open with its figure.
 
@@ -191,6 +193,35 @@ AM-PM by about 4 deg each way. We kept 6.5 pF. The pre-charge rail's feed went f
 and its bleed from 14 to 8 mA, which keeps the rail 80 mV under vdd at code 0 and took the total
 power at tt to 195 mW. Cascode stress rose by 0.03 V, to 3.00 V at fast and -20 C.
 
+### Crossed corners
+
+`make crossed` runs the reduced circuit (with the drawn loads) at the crossings of the
+specification's ranges that the locked corners leave out, and carrier_buf at sf and fs. These are
+the figures of the final circuit. Output and efficiency are at code 63, AM-PM is code 32 against
+code 63, stress is over the 0 to 62 step.
+
+| corner | output (dBm) | drain efficiency (%) | total power (mW) | AM-PM (deg) | cascode (V) | any thin-oxide (V) |
+|---|---|---|---|---|---|---|
+| ss, 1.14 V, -20 C | 13.16 | 34.1 | 154 | 9.5 | 2.34 | 1.194 |
+| ff, 1.14 V, 85 C | 13.30 | 31.3 | 182 | 0.5 | 2.24 | 1.183 |
+| ff, 1.26 V, -20 C | 15.34 | 37.9 | 239 | 3.1 | 2.93 | 1.320 |
+| tt, passives wcs | 14.10 | 31.5 | 203 | 3.7 | 2.47 | 1.257 |
+| tt, passives bcs | 14.10 | 34.8 | 193 | 5.7 | 2.62 | 1.253 |
+| ss, passives bcs | 13.02 | 31.2 | 158 | 14.4 | 2.37 | 1.196 |
+| ff, passives wcs | 14.44 | 27.7 | 248 | 5.5 | 2.55 | 1.304 |
+| sf | 13.83 | 37.3 | 188 | 4.2 | 2.28 | 1.250 |
+| fs | 14.48 | 31.9 | 205 | 1.7 | 2.83 | 1.258 |
+
+carrier_buf at sf and fs gave 0.09 and 0.08 ps of p/n skew and 49.2 and 49.5% duty on lop, so its
+edges stay balanced when the two device types move apart. Every block kept working at every
+crossing. Three figures miss a limit. AM-PM is 9.5 deg at ss with typical passives and 14.4 deg
+with bcs passives, because the secondary MIM sets the network's phase slope and bcs makes it
+smaller, so the drains' lead is no longer cancelled. Drain efficiency is 27.7% at ff with wcs
+passives. signoff's `at` reaches supply and temperature only, so the two passives crossings
+can't be rows of the configuration, and they stand in the pending list under their own keys. The
+first run of this table, with the 10 fF carrier load and the estimated wires, had every row met
+except AM-PM at ss (7.4 and 10.0 deg).
+
 ### Carrier buffer under mismatch
 
 carrier_buf driving the array's lines with signoff's fixed-seed mismatch sample (benches/carrier.sp,
@@ -204,14 +235,18 @@ and a run without the output keepers failed to converge in one sample of 20. The
 stages of the extraction attempts are in the present circuit. Longer channels in the first two
 stages or fewer stages are the next step. Both rows stay open.
 
-### NAND stack below ground when a cell is disabled
+### Thin-oxide overshoot at the enable and the NAND stack
 
-On the whole circuit at fast and -20 C the node between the NAND's two NMOS went to -0.115 V while
-the NAND output sat at vdd, 1.366 V across the upper NMOS, in every cell that the 32 to 0 and 63 to 0
-steps disabled. The falling enable couples through the lower device's gate-drain capacitance into
-the floating node while lo is low. The reduced circuit never shows it, because its groups never
-disable. Swapping the stack (en on top) made it worse, 1.44 V. The row over every thin-oxide device
-(stress_lv_all) judges it on the drawn array.
+On the whole circuit at fast and -20 C, before extraction, the node between the NAND's two NMOS went
+to -0.115 V while the NAND output sat at vdd, 1.366 V across the upper NMOS, in every cell that the
+32 to 0 and 63 to 0 steps disabled. The falling enable couples through the lower device's
+gate-drain capacitance into the floating node while lo is low. The reduced circuit never shows it,
+because its groups never disable. Swapping the stack (en on top) made it worse, 1.44 V. On the
+drawn array the worst pair moved to the enable itself: 1.34 V at tt and 1.40 V at fast and 85 C
+against vss. In an enabled cell the carrier-load node floats and rides the carrier through its
+24 fF MIM, and the PMOS's gate-drain capacitance lifts the enable, which the kit's sg13g2_buf_1
+holds only weakly. A stronger enable buffer or a clamp on the floating node is the next step. The
+row over every thin-oxide device (stress_lv_all) stays open with its figure.
 
 ### Sweep cost
 
@@ -234,22 +269,22 @@ vdd_pa is up at fast, and 31 and 35 ns after the start at tt and slow, so the ce
 pre-charge for that long after power-up. The bench's 2 ns vdd ramp rings to 1.57 V against the
 2.5 nF of decoupling, which a real supply's ramp would not.
 
+## A full-bench point timed out in CI
+
+The first CI run on the drawn array lost the full bench's fast corner at -20 C: ngspice was stopped
+after 30 minutes of wall time with nothing written, and every row of that point went unmeasured.
+One point of the extracted array costs about 16 CPU minutes, but CI runs the seven points beside
+twelve sweep segments and the other benches on 8 cores, so each point got about half a core. The
+bench's limit was signoff's default of 30 minutes. The full and power-up benches now allow 75
+minutes and the mismatch bench 45.
+
 ## Open
 
-- At slow and 85 C the full-code output is 12.47 dBm against 13 dBm. The switch gate's 20 to 80% edges slow
-  to 66 and 76 ps there (37 and 45 ps at fast, -20 C) and the drains flatten near 2.6 V. At fast and -20 C the cascode sees 3.62 V against
-  3.6 V, because R_u falls to 92 ohm and the drains peak near pi times the supply. Both come from a
-  network and a drive that were tuned at tt only.
-
-- AM-PM over codes 32 to 63 is 8.4 deg at tt and 13.0 deg at slow against the specification's
-  8 deg, and 6.7 deg at fast. The phase walks steadily with code, with no single step to blame. When
-  a drain falls below about 0.5 V, the cascodes of every cell conduct, and their gate and source
-  capacitance (about 10 pF a side) has to be charged through the enabled cells' R_u/N. The plan's
-  budget counted 2.6 pF. Its floor is the sg13_hv cascode's resistance times capacitance per width,
-  so a wider cascode does not help.
-- The centre-tap bounce for a 40 mA step is about 100 mV in the network alone, above the plan's
-  50 mV. The first dip is set by the bench's 1 nH against the 147 pF of decoupling, and halving it
-  takes about four times the MIM.
-- The MIM on the vdd decoupling (400 pF), the cascode bias (527 pF) and the centre tap (147 pF)
-  adds up to about 0.72 mm2, above the kit's recommended total MIM area per chip. The layout must
-  either accept that or move part of the vdd decoupling to MOS capacitors.
+The first cut's open rows were worked on above: the output at slow and 85 C, the cascode stress
+at fast and -20 C and AM-PM were met on the schematic, and extraction then moved the output, the
+efficiency and AM-PM at the slow corner. The centre-tap bounce is now damped by thick-oxide MOS
+capacitance, and the MIM that remains is under the kit's recommended total. What stays open is in
+signoff/pending with its figure, and the rows missed on the drawn array have their attempts
+above. The next steps are in the layout: a carrier tree of a fraction of the present 12.7 ohm and
+1.5 pF, drain straps a third as wide, and a stronger enable driver or a clamp on the carrier-load
+node.
