@@ -62,12 +62,14 @@ A figure marked open is on the pending list.
 | 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
 
 The figures come from one run of `.ci/run` on a clean clone of commit 887f2d1 on this machine.
-That run ended in SIGNOFF FAIL for two reasons that were then mended. The full bench's fast corner
-at -20 C ran past signoff's default limit of 30 minutes and gave no figures, so its column comes
-from `signoff sim signoff/polar_pa.toml full --corner fast --at temp=-20` on the same circuit, and
-the bench now allows 75 minutes. The power-up deck probed the array's inner nets by their schematic
-names and gave no figure in that run. Its figure comes from the same deck run again with the
-drawn names (`signoff sim signoff/polar_pa.toml powerup --corner fast`). pa_array's own
+That run ended in SIGNOFF FAIL. Two of its failures were rows missed on the drawn array that were not
+yet on the pending list (de_backoff and unit_amplitude_sigma), and they stand there now. Two were
+mended afterwards. The full bench's fast corner at -20 C ran past signoff's default limit of 30
+minutes and gave no figures, so its column comes from `signoff sim signoff/polar_pa.toml full
+--corner fast --at temp=-20` on the same circuit, and the bench now allows 75 minutes. The power-up
+deck probed the array's inner nets by their schematic names, so one of its measures failed and the
+run gave no figure, although the lift it printed was 6.6 mV. The deck now uses the drawn names,
+and its figure is confirmed by `signoff sim signoff/polar_pa.toml powerup --corner fast`. pa_array's own
 configuration passed whole in that run: DRC, LVS, extraction, its output row and both planted
 faults. The slow corner's own temperature is -20 C and the fast corner's 85 C, so their
 own-temperature figures repeat one of the two temperature columns.

@@ -278,6 +278,14 @@ twelve sweep segments and the other benches on 8 cores, so each point got about 
 bench's limit was signoff's default of 30 minutes. The full and power-up benches now allow 75
 minutes and the mismatch bench 45.
 
+## Power-up deck probed schematic names
+
+The power-up deck was written while the array was still a schematic, and it probed one cell's
+pre-charge gate as v(xpa.xarray.xr0c0.pregp). On the extracted array that net is xr0c0_pregp, so
+two of its measures found no vector in the CI run and signoff voided the run, although the lift it
+printed (6.6 mV) was within its row. The deck now uses the drawn names, as the full bench does, and
+gave 6.56 mV at fast on its own.
+
 ## Open
 
 The first cut's open rows were worked on above: the output at slow and 85 C, the cascode stress
