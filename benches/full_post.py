@@ -135,8 +135,9 @@ def figures(vectors):
             cascode.append((drain, source))
             switch += [(gate, ground), (source, ground), (gate, source)]
             thin += array.lv_pairs(cell, side, lambda name: node(vectors, name), enable)
-    worst = max(thin, key=lambda pair: measure.largest_difference(time, [pair[1:]]))
-    print(f"largest thin-oxide voltage: {worst[0]}")
+    thin_peaks = {name: measure.largest_difference(time, [(first, second)]) for name, first, second in thin}
+    worst = max(thin_peaks, key=thin_peaks.get)
+    print(f"largest thin-oxide voltage: {worst}")
     return {
         **timing(time, vectors),
         "pout_dbm": measure.power_dbm(amplitude),
@@ -148,7 +149,7 @@ def figures(vectors):
         "precharge_fc": 1e15 * precharge_a / CARRIER_HZ,
         "hv_vds_max_v": measure.largest_difference(time, cascode),
         "lv_v_max_v": measure.largest_difference(time, switch),
-        "lv_all_v_max_v": measure.largest_difference(time, [pair[1:] for pair in thin]),
+        "lv_all_v_max_v": thin_peaks[worst],
     }
 
 

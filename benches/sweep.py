@@ -54,7 +54,6 @@ def bit_source(bit, changes, vdd_name="vdd"):
 
 def deck(header, cells, design, changes, end):
     codes = "\n".join(bit_source(bit, changes) for bit in range(6))
-    tlo = 1 / CARRIER_HZ
     return f"""* polar_pa code sweep segment
 .include {header}
 .include {cells}
@@ -64,19 +63,9 @@ def deck(header, cells, design, changes, end):
 * top step by under 4% and the AM-PM spread by 0.01 deg, against a uniform 0.4 deg of phase.
 .option xtrtol=7
 
-* supplies through package and bond wire
-vsupply supply 0 {{vdd}}
-rfeed supply feed 0.1
-lfeed feed vdd 1n
-vsupply_pa supply_pa 0 {{vdd}}
-rfeed_pa supply_pa feed_pa 0.1
-lfeed_pa feed_pa vdd_pa 1n
+{netlist.sources(CARRIER_HZ)}
 
-* carrier, clock and reset, 50 ohm sources
-vlo_p lo_p_source 0 pulse(0 {{vdd}} 0 25p 25p {tlo / 2 - 25e-12:.6e} {tlo:.6e})
-vlo_n lo_n_source 0 pulse({{vdd}} 0 0 25p 25p {tlo / 2 - 25e-12:.6e} {tlo:.6e})
-rlo_p lo_p_source lo_p 50
-rlo_n lo_n_source lo_n 50
+* clock and reset, 50 ohm sources
 vclk clk_source 0 pulse(0 {{vdd}} 0 50p 50p {CLOCK_S / 2 - 50e-12:.6e} {CLOCK_S:.6e})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {CLOCK_S / 4:.6e} 0 {CLOCK_S / 4 + 50e-12:.6e} {{vdd}})

@@ -39,3 +39,21 @@ def without(text, names):
         if skipping and re.match(r"\s*\.ends\b", line, re.I):
             skipping = False
     return "\n".join(kept)
+
+
+def sources(carrier_hz):
+    """The supplies behind the package's 1 nH and 0.1 ohm, and the carrier from 50 ohm with 25 ps edges."""
+    period = 1 / carrier_hz
+    return f"""* supplies through package and bond wire
+vsupply supply 0 {{vdd}}
+rfeed supply feed 0.1
+lfeed feed vdd 1n
+vsupply_pa supply_pa 0 {{vdd}}
+rfeed_pa supply_pa feed_pa 0.1
+lfeed_pa feed_pa vdd_pa 1n
+
+* carrier, 50 ohm sources
+vlo_p lo_p_source 0 pulse(0 {{vdd}} 0 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})
+vlo_n lo_n_source 0 pulse({{vdd}} 0 0 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})
+rlo_p lo_p_source lo_p 50
+rlo_n lo_n_source lo_n 50"""

@@ -41,7 +41,6 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
     if not 1 <= code <= CELLS:
         raise ValueError(f"code {code} is outside 1 to {CELLS}")
     grouped = code - 1 if single else code
-    tlo = 1 / CARRIER_HZ
     step = step_clocks * CLOCK_S
     on_drains, off_drains = ("dpon dnon", "dpoff dnoff") if ammeters else ("dpcell dncell", "dpcell dncell")
     on = f"xon en lopcell loncell prpcell prncell {on_drains} vcas vpre vdd vsscell pa_unit m={grouped}" if grouped else ""
@@ -60,19 +59,9 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
 {netlist.inline(SPICE / "pa_decap.spice")}
 {options}
 
-* supplies through package and bond wire
-vsupply supply 0 {{vdd}}
-rfeed supply feed 0.1
-lfeed feed vdd 1n
-vsupply_pa supply_pa 0 {{vdd}}
-rfeed_pa supply_pa feed_pa 0.1
-lfeed_pa feed_pa vdd_pa 1n
+{netlist.sources(CARRIER_HZ)}
 
-* carrier, 50 ohm sources, and the enable through the kit buffer of the decoder
-vlo_p lo_p_source 0 pulse(0 {{vdd}} 0 25p 25p {tlo / 2 - 25e-12:.6e} {tlo:.6e})
-vlo_n lo_n_source 0 pulse({{vdd}} 0 0 25p 25p {tlo / 2 - 25e-12:.6e} {tlo:.6e})
-rlo_p lo_p_source lo_p 50
-rlo_n lo_n_source lo_n 50
+* the enable through the kit buffer of the decoder
 {enable}
 xbuffer en enable vdd 0 sg13g2_buf_1 m={code}
 
