@@ -167,7 +167,7 @@ that the README names.
 ![AM-AM and AM-PM](am_am_pm.png)
 
 With up to 62 disabled cells loading lop and lon, the enabled cells' switch gates are slowest at low
-codes. At the slow corner and 85 C, on the reduced circuit with the drawn loads (`make
+codes. At the slow corner and 85 C, on the reduced circuit (schematic cells with the drawn wire loads, `make
 gate-edges`), lop swings from 0.16 to 0.87 V at the cells with 85 ps edges at codes 1 to 17, and the
 enabled switch gates reach 1.09 to 1.11 V with 72 to 75 ps rises and 57 ps falls. Drain efficiency
 there is 13.5% at code 13 and 17.1% at code 17, which is why the back-off efficiency is tight.

@@ -85,6 +85,14 @@ The first CI run listed the cells' logic check as pending, on the belief that th
 in for it. With no Liberty given, signoff judges that check not applicable, so the row covered
 nothing and failed the run. The row and the cells' stand-in settings were removed.
 
+## xschem netlists that exited 10 with no message
+
+After the new ports were added, carrier_buf's and casc_bias's netlists came out without the new
+pins on the .subckt line, and xschem exited 10 with an empty log. Each block has a symbol beside its
+schematic, and xschem takes the subcircuit's pins from the symbol. The symbols got the new pins,
+with the same directions as the schematic's pin cells (an inout pin declared as an input also
+gave exit 10), and the kit's device check wants MOS sizes with a u suffix.
+
 ## Corner closure on the schematic
 
 The first cut missed three corner rows: 12.47 dBm at slow and 85 C, 3.62 V of cascode stress at
