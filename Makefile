@@ -9,7 +9,7 @@ CELLS := pa_unit carrier_buf casc_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build full sweep crossed gate-edges test pytest signoff generated plots clean
+.PHONY: all build full sweep crossed agreement gate-edges test pytest signoff generated plots clean
 
 all: full
 
@@ -44,9 +44,13 @@ sweep: build
 
 # reduced circuit at the crossed corners, and carrier_buf at sf and fs; a design check outside CI
 crossed: build
-	signoff sim benches/crossed.toml reduced
+	signoff sim benches/crossed.toml reduced --corner ss_cold,ff_low_hot,ff_high_cold,tt_passives_wcs,tt_passives_bcs,ss_passives_bcs,ff_passives_wcs,sf,fs
 	signoff sim benches/crossed.toml carrier --corner sf
 	signoff sim benches/crossed.toml carrier --corner fs
+
+# reduced circuit at the locked corners, to set beside the whole circuit's full bench (outside CI)
+agreement: build
+	signoff sim benches/crossed.toml reduced --corner tt,slow,fast --out build/signoff/agreement
 
 # switch-gate edges at low codes, slow corner at 85 C, and their plot (needs matplotlib)
 gate-edges: build
@@ -56,9 +60,18 @@ gate-edges: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because pa_array's DRC and LVS leave most cores idle.
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== open items (signoff/pending)"; cat signoff/pending
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status)" = 0 ] || failed=1; \
+	done; echo "== open items (signoff/pending)"; cat signoff/pending; exit $$failed
 
 test: build pytest signoff
 

@@ -1,6 +1,11 @@
 polar_pa full-code sequence: reset, code 0, 62, 63, 32, 0, 63, then 0
 .include ../spice/polar_pa.spice
 
+* The decoder's XSPICE devices hold trtol at 1 for the whole run. At tt, 7 took a third less time
+* and moved output by 0.005 dB, efficiency by 0.14 points, cascode stress by 6 mV and the 63 to 32
+* phase step by 0.05 deg.
+.option xtrtol=7
+
 .param vdd=1.20
 .param flo=2.44e9 tlo={1/flo} tclk={8/flo} edge=25p
 .param tend={10.5*tclk}

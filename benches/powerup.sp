@@ -1,6 +1,9 @@
 polar_pa power-up with vdd first: code 63 out of reset while vdd_pa is still off, then vdd_pa
 .include ../spice/polar_pa.spice
 
+* trtol 7 in place of the 1 that the decoder's XSPICE devices set, as in the full bench
+.option xtrtol=7
+
 .param vdd=1.20
 .param flo=2.44e9 tlo={1/flo} tclk={8/flo} edge=25p
 .param ramp=2n vdd_on=0.5n vdd_pa_on=10.5n

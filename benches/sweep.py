@@ -16,7 +16,7 @@ from polar_pa import measure, netlist, raw  # noqa: E402
 
 CARRIER_HZ = 2.44e9
 CLOCK_S = 8 / CARRIER_HZ
-SEGMENTS = 4
+SEGMENTS = 3
 CODES = 64
 LEAD_CLOCKS = 2
 EDGE_S = 50e-12
@@ -153,10 +153,10 @@ def main():
     design = netlist.inline(netlist.ROOT / "spice" / "polar_pa.spice")
     design = netlist.without(design, netlist.defined(Path(cells).read_text()))
     design = design.replace(str(netlist.ROOT / "build" / "therm_dec.vvp"), "./therm_dec.vvp")
-    size = CODES // args.segments
+    bounds = [round(segment * CODES / args.segments) for segment in range(args.segments + 1)]
     plans = []
     for segment in range(args.segments):
-        first, last = segment * size, (segment + 1) * size - 1
+        first, last = bounds[segment], bounds[segment + 1] - 1
         changes, windows, end = schedule(first, last)
         own = {code: start for code, start in windows.items() if first <= code <= last}
         plans.append((folder / f"segment{segment}", deck(header, cells, design, changes, end), own))

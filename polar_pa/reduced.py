@@ -63,7 +63,7 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
 
 * the enable through the kit buffer of the decoder
 {enable}
-xbuffer en enable vdd 0 sg13g2_buf_1 m={code}
+xbuffer en enable vdd 0 sg13g2_buf_8 m={code}
 
 * blocks
 xcarrier lo_p lo_n lop lon vdd 0 ready prp prn carrier_buf

@@ -124,68 +124,71 @@ aout [ d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
 + t_rise=33p t_fall=27p
 
 * Enable buffers
-xbuf1 en1 q1 vdd vss sg13g2_buf_1
-xbuf2 en2 q2 vdd vss sg13g2_buf_1
-xbuf3 en3 q3 vdd vss sg13g2_buf_1
-xbuf4 en4 q4 vdd vss sg13g2_buf_1
-xbuf5 en5 q5 vdd vss sg13g2_buf_1
-xbuf6 en6 q6 vdd vss sg13g2_buf_1
-xbuf7 en7 q7 vdd vss sg13g2_buf_1
-xbuf8 en8 q8 vdd vss sg13g2_buf_1
-xbuf9 en9 q9 vdd vss sg13g2_buf_1
-xbuf10 en10 q10 vdd vss sg13g2_buf_1
-xbuf11 en11 q11 vdd vss sg13g2_buf_1
-xbuf12 en12 q12 vdd vss sg13g2_buf_1
-xbuf13 en13 q13 vdd vss sg13g2_buf_1
-xbuf14 en14 q14 vdd vss sg13g2_buf_1
-xbuf15 en15 q15 vdd vss sg13g2_buf_1
-xbuf16 en16 q16 vdd vss sg13g2_buf_1
-xbuf17 en17 q17 vdd vss sg13g2_buf_1
-xbuf18 en18 q18 vdd vss sg13g2_buf_1
-xbuf19 en19 q19 vdd vss sg13g2_buf_1
-xbuf20 en20 q20 vdd vss sg13g2_buf_1
-xbuf21 en21 q21 vdd vss sg13g2_buf_1
-xbuf22 en22 q22 vdd vss sg13g2_buf_1
-xbuf23 en23 q23 vdd vss sg13g2_buf_1
-xbuf24 en24 q24 vdd vss sg13g2_buf_1
-xbuf25 en25 q25 vdd vss sg13g2_buf_1
-xbuf26 en26 q26 vdd vss sg13g2_buf_1
-xbuf27 en27 q27 vdd vss sg13g2_buf_1
-xbuf28 en28 q28 vdd vss sg13g2_buf_1
-xbuf29 en29 q29 vdd vss sg13g2_buf_1
-xbuf30 en30 q30 vdd vss sg13g2_buf_1
-xbuf31 en31 q31 vdd vss sg13g2_buf_1
-xbuf32 en32 q32 vdd vss sg13g2_buf_1
-xbuf33 en33 q33 vdd vss sg13g2_buf_1
-xbuf34 en34 q34 vdd vss sg13g2_buf_1
-xbuf35 en35 q35 vdd vss sg13g2_buf_1
-xbuf36 en36 q36 vdd vss sg13g2_buf_1
-xbuf37 en37 q37 vdd vss sg13g2_buf_1
-xbuf38 en38 q38 vdd vss sg13g2_buf_1
-xbuf39 en39 q39 vdd vss sg13g2_buf_1
-xbuf40 en40 q40 vdd vss sg13g2_buf_1
-xbuf41 en41 q41 vdd vss sg13g2_buf_1
-xbuf42 en42 q42 vdd vss sg13g2_buf_1
-xbuf43 en43 q43 vdd vss sg13g2_buf_1
-xbuf44 en44 q44 vdd vss sg13g2_buf_1
-xbuf45 en45 q45 vdd vss sg13g2_buf_1
-xbuf46 en46 q46 vdd vss sg13g2_buf_1
-xbuf47 en47 q47 vdd vss sg13g2_buf_1
-xbuf48 en48 q48 vdd vss sg13g2_buf_1
-xbuf49 en49 q49 vdd vss sg13g2_buf_1
-xbuf50 en50 q50 vdd vss sg13g2_buf_1
-xbuf51 en51 q51 vdd vss sg13g2_buf_1
-xbuf52 en52 q52 vdd vss sg13g2_buf_1
-xbuf53 en53 q53 vdd vss sg13g2_buf_1
-xbuf54 en54 q54 vdd vss sg13g2_buf_1
-xbuf55 en55 q55 vdd vss sg13g2_buf_1
-xbuf56 en56 q56 vdd vss sg13g2_buf_1
-xbuf57 en57 q57 vdd vss sg13g2_buf_1
-xbuf58 en58 q58 vdd vss sg13g2_buf_1
-xbuf59 en59 q59 vdd vss sg13g2_buf_1
-xbuf60 en60 q60 vdd vss sg13g2_buf_1
-xbuf61 en61 q61 vdd vss sg13g2_buf_1
-xbuf62 en62 q62 vdd vss sg13g2_buf_1
-xbuf63 en63 q63 vdd vss sg13g2_buf_1
+* The enables run side by side across the array (about 60 fF between neighbours) and beside the
+* carrier lines, so a high enable rides above vdd. With buf_8 the largest thin-oxide voltage in
+* the array at fast and -20 C is 1.345 V, against 1.420 V with buf_1.
+xbuf1 en1 q1 vdd vss sg13g2_buf_8
+xbuf2 en2 q2 vdd vss sg13g2_buf_8
+xbuf3 en3 q3 vdd vss sg13g2_buf_8
+xbuf4 en4 q4 vdd vss sg13g2_buf_8
+xbuf5 en5 q5 vdd vss sg13g2_buf_8
+xbuf6 en6 q6 vdd vss sg13g2_buf_8
+xbuf7 en7 q7 vdd vss sg13g2_buf_8
+xbuf8 en8 q8 vdd vss sg13g2_buf_8
+xbuf9 en9 q9 vdd vss sg13g2_buf_8
+xbuf10 en10 q10 vdd vss sg13g2_buf_8
+xbuf11 en11 q11 vdd vss sg13g2_buf_8
+xbuf12 en12 q12 vdd vss sg13g2_buf_8
+xbuf13 en13 q13 vdd vss sg13g2_buf_8
+xbuf14 en14 q14 vdd vss sg13g2_buf_8
+xbuf15 en15 q15 vdd vss sg13g2_buf_8
+xbuf16 en16 q16 vdd vss sg13g2_buf_8
+xbuf17 en17 q17 vdd vss sg13g2_buf_8
+xbuf18 en18 q18 vdd vss sg13g2_buf_8
+xbuf19 en19 q19 vdd vss sg13g2_buf_8
+xbuf20 en20 q20 vdd vss sg13g2_buf_8
+xbuf21 en21 q21 vdd vss sg13g2_buf_8
+xbuf22 en22 q22 vdd vss sg13g2_buf_8
+xbuf23 en23 q23 vdd vss sg13g2_buf_8
+xbuf24 en24 q24 vdd vss sg13g2_buf_8
+xbuf25 en25 q25 vdd vss sg13g2_buf_8
+xbuf26 en26 q26 vdd vss sg13g2_buf_8
+xbuf27 en27 q27 vdd vss sg13g2_buf_8
+xbuf28 en28 q28 vdd vss sg13g2_buf_8
+xbuf29 en29 q29 vdd vss sg13g2_buf_8
+xbuf30 en30 q30 vdd vss sg13g2_buf_8
+xbuf31 en31 q31 vdd vss sg13g2_buf_8
+xbuf32 en32 q32 vdd vss sg13g2_buf_8
+xbuf33 en33 q33 vdd vss sg13g2_buf_8
+xbuf34 en34 q34 vdd vss sg13g2_buf_8
+xbuf35 en35 q35 vdd vss sg13g2_buf_8
+xbuf36 en36 q36 vdd vss sg13g2_buf_8
+xbuf37 en37 q37 vdd vss sg13g2_buf_8
+xbuf38 en38 q38 vdd vss sg13g2_buf_8
+xbuf39 en39 q39 vdd vss sg13g2_buf_8
+xbuf40 en40 q40 vdd vss sg13g2_buf_8
+xbuf41 en41 q41 vdd vss sg13g2_buf_8
+xbuf42 en42 q42 vdd vss sg13g2_buf_8
+xbuf43 en43 q43 vdd vss sg13g2_buf_8
+xbuf44 en44 q44 vdd vss sg13g2_buf_8
+xbuf45 en45 q45 vdd vss sg13g2_buf_8
+xbuf46 en46 q46 vdd vss sg13g2_buf_8
+xbuf47 en47 q47 vdd vss sg13g2_buf_8
+xbuf48 en48 q48 vdd vss sg13g2_buf_8
+xbuf49 en49 q49 vdd vss sg13g2_buf_8
+xbuf50 en50 q50 vdd vss sg13g2_buf_8
+xbuf51 en51 q51 vdd vss sg13g2_buf_8
+xbuf52 en52 q52 vdd vss sg13g2_buf_8
+xbuf53 en53 q53 vdd vss sg13g2_buf_8
+xbuf54 en54 q54 vdd vss sg13g2_buf_8
+xbuf55 en55 q55 vdd vss sg13g2_buf_8
+xbuf56 en56 q56 vdd vss sg13g2_buf_8
+xbuf57 en57 q57 vdd vss sg13g2_buf_8
+xbuf58 en58 q58 vdd vss sg13g2_buf_8
+xbuf59 en59 q59 vdd vss sg13g2_buf_8
+xbuf60 en60 q60 vdd vss sg13g2_buf_8
+xbuf61 en61 q61 vdd vss sg13g2_buf_8
+xbuf62 en62 q62 vdd vss sg13g2_buf_8
+xbuf63 en63 q63 vdd vss sg13g2_buf_8
 
 .ends therm_dec
