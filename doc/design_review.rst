@@ -73,8 +73,8 @@ First review
    * - 8
      - Sweep cost over the default run limit.
      - medium
-     - Segments side by side, now four of 16 codes with xtrtol = 7, and minutes = 100 on
-       the sweep.
+     - Segments side by side, now three of 21 and 22 codes with xtrtol = 7, and minutes = 100
+       on the sweep.
      - ``sweep`` run times in the CI log and the README.
    * - 9
      - AM-PM margin at slow against 8 deg.
@@ -172,7 +172,8 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - medium
      - The half-winding coupling was chosen on the transistor array for output, stress and
        efficiency together (0.20). With the drawn drain buses the network was refitted once
-       (0.35 nH secondary, 6.5 pF), which puts the even mode near 3.9 GHz. Both are recorded in
+       (0.35 nH secondary, 6.5 pF, then 6.75 pF for back-off efficiency at fast), which puts
+       the even mode near 3.9 GHz. Both are recorded in
        the datasheet and fixed for the drawn array.
      - ``full`` at every corner (pout_full, stress_hv, de_full); the drain plot in the
        datasheet.
@@ -181,7 +182,8 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - medium
      - CI time is held under an hour and reported per bench. The sweep's step limit and
        reltol were compared against cheaper settings on its smallest steps before anything
-       was cut.
+       was cut. The full and power-up benches run at xtrtol = 7 like the sweep, the sweep in
+       three segments, and the two sign-off configurations side by side.
      - CI wall time and each bench's CPU time in the README; the comparison in the design
        notes.
    * - 18

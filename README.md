@@ -34,7 +34,7 @@ with the series resistance of its buses and trees from the drawing. carrier_buf,
 decoder's enable buffers, the transformer and the decoupling are schematics and SPICE. The
 decoder's RTL runs in Icarus inside ngspice. Supplies are fed through 1 nH and 0.1 ohm. The full
 bench runs reset, code 0, 62, 63, 32, 0, 63 and 0, and the sweep runs codes 0 to 63 through the
-decoder in four segments. Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and
+decoder in three segments. Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and
 fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs each corner at -20 C and 85 C.
 A figure marked open is on the pending list.
 
@@ -108,6 +108,7 @@ the pending list it ends in `SIGNOFF OPEN`.
 | `make layout`, `make extract` | the array's layout from layout/pa_array.tcl, and its merged extraction |
 | `make sweep` | runs the code sweep at tt |
 | `make crossed` | runs the reduced circuit and the carrier buffer at the crossed corners (outside CI) |
+| `make agreement` | runs the reduced circuit at the locked corners, to set beside the full bench (outside CI) |
 | `make gate-edges` | switch-gate edges at low codes at the slow corner and 85 C, and their plot |
 | `make test` | builds everything from source, runs the pytest tests and `signoff run` on each configuration in signoff/, then prints the pending list |
 | `make plots` | redraws the datasheet plots from the runs in build/signoff (needs matplotlib) |

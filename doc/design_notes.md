@@ -205,30 +205,33 @@ power at tt to 195 mW. Cascode stress rose by 0.03 V, to 3.00 V at fast and -20 
 
 `make crossed` runs the reduced circuit (with the drawn loads) at the crossings of the
 specification's ranges that the locked corners leave out, and carrier_buf at sf and fs. These are
-the figures of the final circuit. Output and efficiency are at code 63, AM-PM is code 32 against
-code 63, stress is over the 0 to 62 step.
+the figures of the present circuit (6.75 pF secondary MIM, sg13g2_buf_8 on the enables). Output and
+efficiency are at code 63, AM-PM is code 32 against code 63, stress is over the 0 to 62 step.
 
 | corner | output (dBm) | drain efficiency (%) | total power (mW) | AM-PM (deg) | cascode (V) | any thin-oxide (V) |
 |---|---|---|---|---|---|---|
-| ss, 1.14 V, -20 C | 13.16 | 34.1 | 154 | 9.5 | 2.34 | 1.194 |
-| ff, 1.14 V, 85 C | 13.30 | 31.3 | 182 | 0.5 | 2.24 | 1.183 |
-| ff, 1.26 V, -20 C | 15.34 | 37.9 | 239 | 3.1 | 2.93 | 1.320 |
-| tt, passives wcs | 14.10 | 31.5 | 203 | 3.7 | 2.47 | 1.257 |
-| tt, passives bcs | 14.10 | 34.8 | 193 | 5.7 | 2.62 | 1.253 |
-| ss, passives bcs | 13.02 | 31.2 | 158 | 14.4 | 2.37 | 1.196 |
-| ff, passives wcs | 14.44 | 27.7 | 248 | 5.5 | 2.55 | 1.304 |
-| sf | 13.83 | 37.3 | 188 | 4.2 | 2.28 | 1.250 |
-| fs | 14.48 | 31.9 | 205 | 1.7 | 2.83 | 1.258 |
+| ss, 1.14 V, -20 C | 13.20 | 34.0 | 155 | 7.9 | 2.35 | 1.206 |
+| ff, 1.14 V, 85 C | 13.34 | 31.0 | 183 | 0.2 | 2.23 | 1.204 |
+| ff, 1.26 V, -20 C | 15.38 | 37.4 | 240 | 3.7 | 2.91 | 1.320 |
+| tt, passives wcs | 14.10 | 30.5 | 205 | 4.1 | 2.46 | 1.284 |
+| tt, passives bcs | 14.16 | 35.4 | 192 | 4.6 | 2.60 | 1.280 |
+| ss, passives bcs | 13.12 | 32.3 | 157 | 13.8 | 2.37 | 1.205 |
+| ff, passives wcs | 14.45 | 26.9 | 251 | 5.8 | 2.54 | 1.315 |
+| sf | 13.86 | 37.1 | 188 | 3.2 | 2.25 | 1.275 |
+| fs | 14.52 | 31.5 | 207 | 2.5 | 2.82 | 1.288 |
 
-carrier_buf at sf and fs gave 0.09 and 0.08 ps of p/n skew and 49.2 and 49.5% duty on lop, so its
+carrier_buf at sf and fs gave 0.09 and 0.07 ps of p/n skew and 49.2 and 49.5% duty on lop, so its
 edges stay balanced when the two device types move apart. Every block kept working at every
-crossing. Three figures miss a limit. AM-PM is 9.5 deg at ss with typical passives and 14.4 deg
-with bcs passives, because the secondary MIM sets the network's phase slope and bcs makes it
-smaller, so the drains' lead is no longer cancelled. Drain efficiency is 27.7% at ff with wcs
-passives. signoff's `at` reaches supply and temperature only, so the two passives crossings
-can't be rows of the configuration, and they stand in the pending list under their own keys. The
-first run of this table, with the 10 fF carrier load and the estimated wires, had every row met
-except AM-PM at ss (7.4 and 10.0 deg).
+crossing. Two figures miss a limit. AM-PM is 13.8 deg at ss with bcs passives, because the
+secondary MIM sets the network's phase slope and bcs makes it smaller, so the drains' lead is no
+longer cancelled. Drain efficiency is 26.9% at ff with wcs passives. signoff's `at` reaches
+supply and temperature only, so the two passives crossings can't be rows of the configuration,
+and they stand in the pending list under their own keys. The reduced circuit reads the whole
+circuit's phase step 2 to 4 deg low at the locked corners (below), so the 7.9 deg at ss and
+-20 C with typical passives has no margin. With 6.5 pF and sg13g2_buf_1 the same table gave
+9.5 deg there, 14.4 deg with bcs passives and 27.7% at ff with wcs passives, and the first run,
+with the 10 fF carrier load and the estimated wires, had every row met except AM-PM at ss (7.4 and
+10.0 deg).
 
 ### Carrier buffer under mismatch
 
@@ -294,13 +297,173 @@ two of its measures found no vector in the CI run and signoff voided the run, al
 printed (6.6 mV) was within its row. The deck now uses the drawn names, as the full bench does, and
 gave 6.56 mV at fast on its own.
 
+## Second round on the drawn array
+
+The first CI run on the drawn array (commit 887f2d1) left the rows below open. This round went
+after the ones that had no attempts yet, checked the reduced circuit against the whole one, and
+cut the CI time.
+
+### The reduced circuit against the whole one
+
+`make agreement` runs the reduced circuit at the three locked corners. On the circuit of the CI run
+it gave these figures, beside the full bench on the extracted array (tt from `signoff sim
+signoff/polar_pa.toml full --corner tt` on the same circuit, slow and fast from the CI run):
+
+| corner | output (dBm), reduced / whole | drain efficiency (%) | 63 to 32 phase step (deg) | cascode (V) | switch (V) |
+|---|---|---|---|---|---|
+| tt, 27 C | 14.18 / 14.43 | 35.0 / 37.8 | 0.05 / 4.41 | 2.54 / 2.60 | 1.213 / 1.244 |
+| slow, -20 C | 13.11 / 13.60 | 33.3 / 38.6 | 2.76 / 6.01 | 2.31 / 2.46 | 1.163 / 1.183 |
+| fast, 85 C | 14.43 / 14.61 | 31.5 / 32.6 | 1.60 / 3.89 | 2.68 / 2.67 | 1.259 / 1.270 |
+
+The reduced circuit reads 0.2 to 0.5 dB and 1 to 5 points low, and its stresses are within
+0.15 V. That is well outside the 0.1 dB, 0.06 V and 1 deg that it held before the array was
+drawn. Two differences are known. It takes code 32 three clocks after a step from code 0, while
+the full bench takes it half a clock after code 63, so its phase step is a settled figure and the
+full bench's is not. And the drawn loads sit in it as lumps (2.1 pF on each drain bus, 1.5 pF on
+each carrier line, behind the whole tree resistance), where the extraction spreads them along the
+buses and trees. The reduced circuit stays a search tool, and every figure in the README comes from
+the whole circuit. At back-off it did better: 17.4% at code 14 at fast against the sweep's 17.6%.
+A corner table for the model must be checked against the sweep before the reduced circuit can
+supply it.
+
+### Back-off efficiency at the fast corner
+
+The sweep on the drawn array gave 17.6% at code 14 at fast against the 18% row, and 20.2% and 20.3%
+at tt and slow. Before extraction fast had 20.3% at code 12. The reduced circuit with ammeters in
+series with the two groups' drains put the loss in the enabled cells: at code 14 they dissipate
+29.5 mW at fast against 20.5 mW at tt, while the disabled cells take under 1 mW. The network's
+tuning moves it most. Reduced circuit, drain efficiency in percent:
+
+| network | fast, code 13 | fast, code 14 | slow, code 19 | slow, code 63 | fast, code 63 |
+|---|---|---|---|---|---|
+| 6.5 pF, 0.35 nH, half-winding 0.20 | 16.5 | 17.4 | 27.0 | 32.3 | 31.6 |
+| 6.75 pF | 17.8 | 18.8 | 26.0 | 31.4 | 31.9 |
+| 7.0 pF | 19.1 | 20.0 | 24.3 | 30.4 | 32.1 |
+| 6.75 pF, half-winding 0.15 | 17.8 | 18.8 | 26.0 | 30.9 | 32.1 |
+| 6.75 pF, half-winding 0.25 | 17.8 | 18.7 | 26.0 | 32.1 | 31.5 |
+| 6.75 pF, 0.33 nH | 12.7 | 13.6 | 25.2 | 33.5 | 29.8 |
+| 6.75 pF, 0.37 nH | 22.0 | 22.8 | 21.6 | 28.3 | 31.9 |
+
+The network's tuning moves back-off efficiency from one corner to the other: each 0.25 pF or
+0.02 nH more gives the fast corner 1.3 to 4 points and takes about as much from the slow one. The
+half-winding coupling hardly moves it. At fast the reduced circuit tracks the sweep within
+0.2 points, but at slow it reads 27.0% at code 19 where the sweep gave 20.3%, so the slow corner's
+share of the trade can only be seen on the whole circuit.
+
+1. Secondary MIM of 6.75 pF. The sweep on the whole circuit at fast gave 17.87% at code 13 (output
+   14.68 dBm at code 63, so code 13 is now nearest 6 dB below it), AM-PM 2.38 deg and 63 rising
+   steps. The full bench at slow and 85 C gave 12.54 dBm and 28.7%, against 12.49 dBm and 28.8%.
+   SWEEPSLOW
+2. 7.0 pF, on the reduced circuit only. It would give fast about 19% but take about 3 points from
+   slow at code 19, which on the sweep's figure leaves slow under the row, and full-code
+   efficiency at slow and 85 C falls by another 0.9 points.
+3. The pre-charge rail. A 20 ohm feed (was 10 ohm) or a 16 mA bleed (was 8 mA) lowered efficiency at
+   both corners (fast code 13 17.4 and 17.5%, slow code 63 30.1 and 29.9%), because the pre-charge
+   returns its charge to the drains. A stronger pre-charge would raise the figure only by moving
+   drain power onto vdd, which the efficiency from every supply would show, so we did not try it.
+
+The circuit keeps 6.75 pF and the row stays open at fast with 17.87%. What would move fast without
+taking from slow is less drain capacitance on the drawn buses, since the 2.1 pF a side of the
+drawn straps is what the network is retuned around.
+
+### Carrier buffer under mismatch, second round
+
+The kit's mismatch library gives every device instance one draw of L (2 nm sigma) and W (4 nm
+sigma) on its drawn size, shared by all its fingers and all its m, while the threshold and mobility
+terms scale with 1/sqrt(m l w). A 2 nm longer channel costs a PMOS 2.1% of drive at L = 0.13 um,
+1.4% at 0.15 um and 0.8% at 0.20 um, and an NMOS only 0.16%, so the L draw of the PMOS sets the
+skew. A wider stage does nothing for its own L error. Splitting a device into separate instances
+would lower the simulated sigma with no change on silicon, so we did not. At ss and -20 C the inner
+nodes of the present chain stopped about 0.1 V short of vdd, and a node that does not settle moves
+its mean with small drive differences, which the lines then show as duty error.
+
+Three attempts, each with signoff's 20 fixed-seed samples at tt, slow and fast:
+
+1. 0.2 um channels in stages 1 and 2 of all four chains, PMOS widened to keep their drive, output
+   keepers removed. tt gave skew up to 4.12 ps and duty 33.6 to 53.9%, fast 3.79 ps and 39.9 to
+   47.9%, and at slow the lines stayed near 0 V in every sample. Stage 1 could not drive the larger
+   stage 2 within half a period.
+2. Stages 1 and 2 twice their size and stage 3 1.5 times (5/2.2, 26.4/12 and 99/45 um), keepers
+   kept. Skew up to 3.92, 4.80 and 3.04 ps and duty 48.2 to 53.1%, 47.6 to 57.2% and 48.3 to
+   52.1% at tt, slow and fast, with the inner nodes now settling at slow. On the reduced circuit,
+   though, drain efficiency at slow fell from 32.4 to 25.5% at -20 C and from 27.2 to 17.5% at
+   85 C, and total power at tt reached 200.4 mW. With only the lop and lon chains resized it was
+   26.9% and 20.5%. The faster carrier edges move against the pre-charge lines and the cells' own
+   gate timing, and the cells then overlap.
+3. Attempt 2 without the output keepers and with a 1.25 times larger last stage. Skew up to 5.00,
+   5.37 and 4.27 ps and duty 49.4 to 54.3%, 49.8 to 59.5% and 48.4 to 52.4%. The keepers were
+   pulling the lop and lon crossings together, and a larger driver does not replace them.
+
+None is in the circuit. Both rows stay open with the first cut's figures. A chain that settles at
+slow needs the pre-charge copy and the cells' gate timing moved with it, so it belongs with the
+drawn tree's resistance and capacitance, which slow every edge at the cells.
+
+### Unit-cell amplitude spread at slow
+
+The mismatch bench gave 3.50% of amplitude sigma at slow against the 1% row, and 0.85% and 0.79% at
+tt and fast. We ran the same 40 seeds at slow with the mismatch confined to one group of the cell's
+devices at a time (the other devices of the cell apart carried mm_ok=0), on the present circuit:
+
+| devices with mismatch | amplitude sigma (%) | phase sigma (deg) |
+|---|---|---|
+| all | 3.70 | 1.42 |
+| NAND, all four | 3.99 | 1.41 |
+| NAND pull-ups | 3.17 | 1.02 |
+| NAND stack | 1.75 | 0.38 |
+| driver | 0.89 | 0.45 |
+| switch and cascode | 0.71 | 0.49 |
+| pre-charge and its delay copy | 0.07 | 0.05 |
+| carrier-load PMOS | 0.00 | 0.00 |
+
+The NAND sets the spread. At ss and -20 C its output barely completes each edge, so the kit's L draw
+on its PMOS moves the driver's input and, through it, the switch gate. Three attempts on the
+schematic cell, with the whole array's cells changed alike:
+
+1. NAND at L = 0.2 um and 6 um wide: 11.1%. The larger gates load the carrier lines and the
+   slower NAND completes even less of each edge.
+2. The lo-gated pull-up 6 um wide (was 4 um): 3.07%, but the phase sigma rose to 3.2 deg.
+3. Both pull-ups 3 um wide: 19.6%.
+
+None is in the circuit, and none was drawn. The cell needs drive margin at slow before its own
+sizes can set the spread, which again points at the drawn carrier tree.
+
+### Enable lift on the drawn array
+
+On the drawn array the largest thin-oxide voltage was 1.420 V at fast and -20 C, at the enable of a
+cell that was already high when its neighbour rose at the 62 to 63 step. The extraction shows why.
+The enable lines run side by side across the array, and en55 has 62 fF to en63 and 54 fF to en59,
+against 7.6 fF to vss and 5.6 fF to lon. The rising neighbour lifts the held enable by capacitive
+division, faster than the kit buffer can answer. Two further attempts, on the whole circuit at
+fast and -20 C:
+
+- sg13g2_buf_4 for every enable: 1.391 V (NAND output against its enable).
+- sg13g2_buf_8: 1.345 V (carrier-load node against its enable), and in the circuit now. The
+  enable of the aggressed cell still rose 0.12 V above vdd, so the buffer shortens the lift but
+  does not lower its peak.
+
+The row stays open at 1.345 V. The fix is in the layout: a vss track between neighbouring enable
+lines, or wider spacing, would take the 60 fF between them down to a few fF.
+
+### CI time
+
+The CI run took 67 minutes, over the hour. Three changes, each checked before it went in:
+
+- The full and power-up benches now run with xtrtol=7, as the sweep does. At tt the full bench
+  took a third less time and moved output by 0.005 dB, efficiency by 0.14 points, cascode stress
+  by 6 mV and the 63 to 32 phase step by 0.05 deg. A 10 ps step limit on top of it cut another
+  third of the time points but moved the phase step by 0.5 deg and cascode stress by 23 mV, so the limit stays at 5 ps.
+- The sweep's top segment (codes 48 to 63, fast) at a 7.5 ps limit saved only 12% of its time,
+  moved the phase by 0.8 deg and drain power by 0.7%, so the sweep also keeps 5 ps. It now runs in
+  three segments instead of four, which saves 4 of 80 clocks a corner.
+- The two sign-off configurations run side by side, because pa_array's DRC and LVS use one core
+  each for most of their 8 minutes.
+
 ## Open
 
-The first cut's open rows were worked on above: the output at slow and 85 C, the cascode stress
-at fast and -20 C and AM-PM were met on the schematic, and extraction then moved the output, the
-efficiency and AM-PM at the slow corner. The centre-tap bounce is now damped by thick-oxide MOS
-capacitance, and the MIM that remains is under the kit's recommended total. What stays open is in
-signoff/pending with its figure, and the rows missed on the drawn array have their attempts
-above. The next steps are in the layout: a carrier tree of a fraction of the present 12.7 ohm and
-1.5 pF, drain straps a third as wide, and a stronger enable driver or a clamp on the carrier-load
-node.
+The output and efficiency at slow and 85 C, back-off efficiency at fast, the thin-oxide peak at the
+enables, the unit cell's amplitude spread at slow and the carrier buffer's skew and duty under
+mismatch stay open, each in signoff/pending with its best figure and its attempts above. Most of
+them come back to the drawn array. Its carrier tree (12.7 ohm and 1.5 pF a line) slows every edge
+at the cells, its drain straps put 2.1 pF on each bus, and its enable lines couple about 60 fF to
+their neighbours. At ss and -20 C the NAND output completes least of each edge, so each cell's
+contribution follows its own NAND, and a faster tree is the first thing to try.
