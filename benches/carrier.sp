@@ -37,7 +37,7 @@ xon vdd lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_u
 xoff 0 lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_unit m=32
 
 * transformer as the top level sets it, load and decoupling
-xout dp dn vdd_pa rf_out 0 pa_xfmr kh=0.20 c2=6.75p l2=0.35e-9
+xout dp dn vdd_pa rf_out 0 pa_xfmr kh=0.20 c2=7.0p l2=0.35e-9
 rload rf_out 0 50
 xdecap vdd 0 pa_decap
 

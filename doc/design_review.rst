@@ -172,7 +172,7 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - medium
      - The half-winding coupling was chosen on the transistor array for output, stress and
        efficiency together (0.20). With the drawn drain buses the network was refitted once
-       (0.35 nH secondary, 6.5 pF, then 6.75 pF for back-off efficiency at fast), which puts
+       (0.35 nH secondary, 6.5 pF, then 7.0 pF for back-off efficiency at fast), which puts
        the even mode near 3.9 GHz. Both are recorded in
        the datasheet and fixed for the drawn array.
      - ``full`` at every corner (pout_full, stress_hv, de_full); the drain plot in the

@@ -28,10 +28,10 @@ xwires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prnce
 * The drains' capacitance is strongly nonlinear (about 10 pF a side below 0.5 V, where the
 * cascodes conduct, and 1.6 pF at 3 V), and the drawn buses add 2.1 pF a side, so the small-signal
 * fit of pa_xfmr does not hold. l2, c2 and kh were set by transient searches on the array with the
-* drawn loads. The half-winding coupling of 0.20 puts the even mode near 4 GHz. c2 of 6.75 pF
-* rather than 6.5 pF trades about 1 point of back-off efficiency at the slow corner for 1.3 at
-* the fast corner, where the back-off row was short.
-xout dp dn vdd_pa rf_out vss pa_xfmr kh=0.20 c2=6.75p l2=0.35e-9
+* drawn loads. The half-winding coupling of 0.20 puts the even mode near 4 GHz. c2 went from 6.5
+* to 7.0 pF for the back-off efficiency at the fast corner (17.6 to 19.3% on the sweep), which
+* the slow corner kept (20.3 to 20.8%).
+xout dp dn vdd_pa rf_out vss pa_xfmr kh=0.20 c2=7.0p l2=0.35e-9
 
 * vdd decoupling
 xdecap vdd vss pa_decap

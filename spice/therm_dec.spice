@@ -126,7 +126,7 @@ aout [ d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
 * Enable buffers
 * The enables run side by side across the array (about 60 fF between neighbours) and beside the
 * carrier lines, so a high enable rides above vdd. With buf_8 the largest thin-oxide voltage in
-* the array at fast and -20 C is 1.345 V, against 1.420 V with buf_1.
+* the array at fast and -20 C is 1.35 V, against 1.42 V with buf_1.
 xbuf1 en1 q1 vdd vss sg13g2_buf_8
 xbuf2 en2 q2 vdd vss sg13g2_buf_8
 xbuf3 en3 q3 vdd vss sg13g2_buf_8

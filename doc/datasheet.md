@@ -92,9 +92,9 @@ them. The figures come from the CI run and single-bench runs that the README nam
 The shunt MIM sits across the secondary, and the primary is tuned by the array's own drain
 capacitance, which the drawn buses raise by 2.1 pF a side. The network was therefore refitted on the
 array with the drawn loads: secondary 0.35 nH, primary 1.13 nH (1.8:1), coupling 0.8, 6.75 pF
-across the secondary, half-winding coupling 0.20. The secondary MIM also sets how back-off
-efficiency splits between the fast and slow corners, about 1.3 points for each 0.25 pF, and
-6.75 pF is the middle of that trade. The even-mode inductance at each drain is then about
+across the secondary, half-winding coupling 0.20. The secondary MIM also sets the back-off
+efficiency at the fast corner, and 7.0 pF (first 6.5 pF) lifted it there from 17.6 to 19.3%
+without a loss at slow. The even-mode inductance at each drain is then about
 0.43 nH, which resonates near 3.9 GHz with the drains' off-state capacitance of about 3.9 pF a side.
 The coils are modelled with the kit metal's temperature coefficient, so their Q is 12 at 27 C and
 about 10 at 85 C, as a real coil would lose Q when hot. The centre tap is fed through 50 pH, with
@@ -108,7 +108,7 @@ five undamped 70 um MIM units and 880 pF of thick-oxide MOS capacitance behind a
 | vcas (casc_bias) | none | about 380 pF thin oxide, 0.032 mm2 |
 | vpre (casc_bias) | none | about 120 pF thin oxide, 0.010 mm2 |
 | centre tap (pa_xfmr) | 5 units of 70 um, 37 pF, 0.025 mm2 | 880 pF thick oxide behind 1 ohm, 0.175 mm2 |
-| secondary tuning | 6.75 pF, 0.004 mm2 | |
+| secondary tuning | 7.0 pF, 0.004 mm2 | |
 | array (128 carrier loads) | 0.0018 mm2 | |
 | detector filter | 0.6 pF, 0.0004 mm2 | |
 

@@ -205,33 +205,33 @@ power at tt to 195 mW. Cascode stress rose by 0.03 V, to 3.00 V at fast and -20 
 
 `make crossed` runs the reduced circuit (with the drawn loads) at the crossings of the
 specification's ranges that the locked corners leave out, and carrier_buf at sf and fs. These are
-the figures of the present circuit (6.75 pF secondary MIM, sg13g2_buf_8 on the enables). Output and
+the figures of the present circuit (7.0 pF secondary MIM, sg13g2_buf_8 on the enables). Output and
 efficiency are at code 63, AM-PM is code 32 against code 63, stress is over the 0 to 62 step.
 
 | corner | output (dBm) | drain efficiency (%) | total power (mW) | AM-PM (deg) | cascode (V) | any thin-oxide (V) |
 |---|---|---|---|---|---|---|
-| ss, 1.14 V, -20 C | 13.20 | 34.0 | 155 | 7.9 | 2.35 | 1.206 |
-| ff, 1.14 V, 85 C | 13.34 | 31.0 | 183 | 0.2 | 2.23 | 1.204 |
-| ff, 1.26 V, -20 C | 15.38 | 37.4 | 240 | 3.7 | 2.91 | 1.320 |
-| tt, passives wcs | 14.10 | 30.5 | 205 | 4.1 | 2.46 | 1.284 |
-| tt, passives bcs | 14.16 | 35.4 | 192 | 4.6 | 2.60 | 1.280 |
-| ss, passives bcs | 13.12 | 32.3 | 157 | 13.8 | 2.37 | 1.205 |
-| ff, passives wcs | 14.45 | 26.9 | 251 | 5.8 | 2.54 | 1.315 |
-| sf | 13.86 | 37.1 | 188 | 3.2 | 2.25 | 1.275 |
-| fs | 14.52 | 31.5 | 207 | 2.5 | 2.82 | 1.288 |
+| ss, 1.14 V, -20 C | 13.23 | 33.8 | 156 | 6.2 | 2.35 | 1.206 |
+| ff, 1.14 V, 85 C | 13.36 | 30.6 | 185 | 0.8 | 2.22 | 1.204 |
+| ff, 1.26 V, -20 C | 15.42 | 36.7 | 242 | 4.4 | 2.90 | 1.319 |
+| tt, passives wcs | 14.10 | 29.4 | 208 | 4.3 | 2.45 | 1.284 |
+| tt, passives bcs | 14.22 | 35.8 | 192 | 3.5 | 2.59 | 1.280 |
+| ss, passives bcs | 13.20 | 33.3 | 156 | 12.8 | 2.37 | 1.205 |
+| ff, passives wcs | 14.45 | 26.0 | 254 | 6.1 | 2.53 | 1.315 |
+| sf | 13.88 | 36.7 | 189 | 2.3 | 2.23 | 1.275 |
+| fs | 14.55 | 31.0 | 209 | 3.2 | 2.81 | 1.288 |
 
 carrier_buf at sf and fs gave 0.09 and 0.07 ps of p/n skew and 49.2 and 49.5% duty on lop, so its
 edges stay balanced when the two device types move apart. Every block kept working at every
-crossing. Two figures miss a limit. AM-PM is 13.8 deg at ss with bcs passives, because the
+crossing. Three figures miss a limit. AM-PM is 12.8 deg at ss with bcs passives, because the
 secondary MIM sets the network's phase slope and bcs makes it smaller, so the drains' lead is no
-longer cancelled. Drain efficiency is 26.9% at ff with wcs passives. signoff's `at` reaches
-supply and temperature only, so the two passives crossings can't be rows of the configuration,
-and they stand in the pending list under their own keys. The reduced circuit reads the whole
-circuit's phase step 2 to 4 deg low at the locked corners (below), so the 7.9 deg at ss and
--20 C with typical passives has no margin. With 6.5 pF and sg13g2_buf_1 the same table gave
-9.5 deg there, 14.4 deg with bcs passives and 27.7% at ff with wcs passives, and the first run,
-with the 10 fF carrier load and the estimated wires, had every row met except AM-PM at ss (7.4 and
-10.0 deg).
+longer cancelled. Drain efficiency is 26.0% at ff and 29.4% at tt with wcs passives. The reduced
+circuit reads drain efficiency 1 to 5 points and the phase step 2 to 4 deg low against the whole
+circuit at the locked corners (below), so the whole circuit may meet the tt figure, but that has
+not been run. signoff's `at` reaches supply and temperature only, so the passives crossings can't
+be rows of the configuration, and they stand in the pending list under their own keys. With
+6.5 pF and sg13g2_buf_1 the same table gave 9.5 deg at ss and -20 C, 14.4 deg with bcs passives
+and 27.7% at ff with wcs passives, and the first run, with the 10 fF carrier load and the estimated
+wires, had every row met except AM-PM at ss (7.4 and 10.0 deg).
 
 ### Carrier buffer under mismatch
 
@@ -344,27 +344,30 @@ tuning moves it most. Reduced circuit, drain efficiency in percent:
 | 6.75 pF, 0.33 nH | 12.7 | 13.6 | 25.2 | 33.5 | 29.8 |
 | 6.75 pF, 0.37 nH | 22.0 | 22.8 | 21.6 | 28.3 | 31.9 |
 
-The network's tuning moves back-off efficiency from one corner to the other: each 0.25 pF or
-0.02 nH more gives the fast corner 1.3 to 4 points and takes about as much from the slow one. The
-half-winding coupling hardly moves it. At fast the reduced circuit tracks the sweep within
-0.2 points, but at slow it reads 27.0% at code 19 where the sweep gave 20.3%, so the slow corner's
-share of the trade can only be seen on the whole circuit.
+On the reduced circuit the network's tuning moves back-off efficiency from one corner to the other:
+each 0.25 pF or 0.02 nH more gives the fast corner 1.3 to 4 points and takes about as much from the
+slow one. The half-winding coupling hardly moves it. At fast the reduced circuit tracks the sweep
+within 0.2 points, but at slow it reads 27.0% at code 19 where the sweep gave 20.3%, so the slow
+corner's share can only be seen on the whole circuit.
 
 1. Secondary MIM of 6.75 pF. The sweep on the whole circuit at fast gave 17.87% at code 13 (output
    14.68 dBm at code 63, so code 13 is now nearest 6 dB below it), AM-PM 2.38 deg and 63 rising
-   steps. The full bench at slow and 85 C gave 12.54 dBm and 28.7%, against 12.49 dBm and 28.8%.
-   SWEEPSLOW
-2. 7.0 pF, on the reduced circuit only. It would give fast about 19% but take about 3 points from
-   slow at code 19, which on the sweep's figure leaves slow under the row, and full-code
-   efficiency at slow and 85 C falls by another 0.9 points.
-3. The pre-charge rail. A 20 ohm feed (was 10 ohm) or a 16 mA bleed (was 8 mA) lowered efficiency at
-   both corners (fast code 13 17.4 and 17.5%, slow code 63 30.1 and 29.9%), because the pre-charge
-   returns its charge to the drains. A stronger pre-charge would raise the figure only by moving
-   drain power onto vdd, which the efficiency from every supply would show, so we did not try it.
+   steps. At slow it gave 20.40% at code 18 and 4.21 deg of AM-PM. The full bench at slow and
+   85 C gave 12.54 dBm and 28.7%, against 12.49 dBm and 28.8%.
+2. 7.0 pF. The reduced circuit expected slow to lose about 3 points, but the sweep on the whole
+   circuit gave 19.25% at code 13 at fast and 20.76% at code 18 at slow, with AM-PM 1.22 and
+   3.03 deg and 63 rising steps at both. The full bench gave 12.56 dBm and 28.4% at slow and
+   85 C, and at fast and -20 C 15.56 dBm, 2.96 V of cascode stress and 1.278 V on the switch.
+3. The pre-charge rail, tried on the reduced circuit before the second sweep. A 20 ohm feed (was
+   10 ohm) or a 16 mA bleed (was 8 mA) lowered efficiency at both corners (fast code 13 17.4 and
+   17.5%, slow code 63 30.1 and 29.9%), because the pre-charge returns its charge to the drains. A
+   stronger pre-charge would raise the figure only by moving drain power onto vdd, which the
+   efficiency from every supply would show, so we did not try it.
 
-The circuit keeps 6.75 pF and the row stays open at fast with 17.87%. What would move fast without
-taking from slow is less drain capacitance on the drawn buses, since the 2.1 pF a side of the
-drawn straps is what the network is retuned around.
+The circuit has 7.0 pF. The row is met at fast and slow on the sweep runs above
+(`signoff sim signoff/polar_pa.toml sweep --corner fast` and `--corner slow`), and tt comes from the
+CI run. The reduced circuit's slow figures went the wrong way here, which is one more reason to
+confirm every network change on the sweep.
 
 ### Carrier buffer under mismatch, second round
 
@@ -437,11 +440,11 @@ division, faster than the kit buffer can answer. Two further attempts, on the wh
 fast and -20 C:
 
 - sg13g2_buf_4 for every enable: 1.391 V (NAND output against its enable).
-- sg13g2_buf_8: 1.345 V (carrier-load node against its enable), and in the circuit now. The
-  enable of the aggressed cell still rose 0.12 V above vdd, so the buffer shortens the lift but
-  does not lower its peak.
+- sg13g2_buf_8: 1.345 V (carrier-load node against its enable), and in the circuit now (1.347 V
+  with the 7.0 pF network). The enable of the aggressed cell still rose 0.12 V above vdd, so the
+  buffer shortens the lift but does not lower its peak.
 
-The row stays open at 1.345 V. The fix is in the layout: a vss track between neighbouring enable
+The row stays open at 1.347 V. The fix is in the layout: a vss track between neighbouring enable
 lines, or wider spacing, would take the 60 fF between them down to a few fF.
 
 ### CI time
