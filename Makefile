@@ -61,11 +61,15 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, because pa_array's DRC and LVS leave most cores idle.
+# signoff counts a bench that runs its own segments as one job, so with one job a core the sweep's
+# slow and fast corners wait for the full bench's seven points. More jobs than cores start every
+# long run at once.
+SIGNOFF_JOBS ?= 12
 signoff: build
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+		( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait
 	@failed=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
