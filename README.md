@@ -40,46 +40,41 @@ A figure marked open is on the pending list.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.79 / 13.92 (14.43 at 27 C) | 13.60 / 12.49 (open) | 15.38 / 14.61 | full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 42.6 / 32.8 | 38.6 / 28.8 (open) | 40.9 / 32.6 | full |
-| efficiency from every supply (%), -20 C / 85 C | | 15.8 / 12.9 | 15.5 / 12.0 | 15.2 / 12.6 | full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 190.9 | 147.5 | 229.3 | full |
-| pre-charge rail current at code 63 (mA), own temperature | | 5.1 | 0.0 | 7.5 | full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.68 / 2.45 | 2.46 / 2.16 | 2.93 / 2.67 | full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.261 / 1.220 | 1.183 / 1.158 | 1.277 / 1.270 | full |
-| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.341 / 1.333 (open) | 1.270 / 1.269 | 1.420 / 1.397 (open) | full |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 4.03 / 4.92 | 6.01 / 4.45 | 3.55 / 3.89 | full |
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.92 / 14.02 (14.55 at 27 C) | 13.66 / 12.56 (open) | 15.56 / 14.75 | full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 41.4 / 32.4 | 37.3 / 28.4 (open) | 40.4 / 32.5 | full |
+| efficiency from every supply (%), -20 C / 85 C | | 15.9 / 13.0 | 15.5 / 12.2 | 15.5 / 12.8 | full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 194.5 | 149.9 | 232.6 | full |
+| pre-charge rail current at code 63 (mA), own temperature | | 4.9 | 0.0 | 7.3 | full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.66 / 2.42 | 2.43 / 2.14 | 2.96 / 2.67 | full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.265 / 1.224 | 1.174 / 1.158 | 1.278 / 1.270 | full |
+| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.318 / 1.301 | 1.270 / 1.225 | 1.347 / 1.344 (open) | full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 1.89 / 2.93 | 2.83 / 2.03 | 2.25 / 2.31 | full |
 | rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 3.76 | 6.50 | 3.10 | sweep |
-| code nearest 6 dB back-off | | 15 | 19 | 14 | sweep |
-| drain efficiency at that code (%) | 18 | 20.2 | 20.3 | 17.6 (open) | sweep |
-| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.85 | 3.50 (open) | 0.79 | unit_mismatch |
-| unit-cell phase sigma, 40 seeds (deg) | | 0.62 | 1.37 | 0.68 | unit_mismatch |
+| AM-PM, codes 32 to 63 (deg) | 8 | 1.52 | 3.03 | 1.22 | sweep |
+| code nearest 6 dB back-off | | 14 | 18 | 13 | sweep |
+| drain efficiency at that code (%) | 18 | 22.0 | 20.8 | 19.3 | sweep |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.92 | 3.93 (open) | 0.84 | unit_mismatch |
+| unit-cell phase sigma, 40 seeds (deg) | | 0.69 | 1.46 | 0.73 | unit_mismatch |
 | carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | carrier |
-| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.9 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
-| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.6 | powerup |
-| array alone at code 63 (dBm) | 10, project row | 14.65 | 14.00 | 14.70 | array |
+| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.8 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
+| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.5 | powerup |
+| array alone at code 63 (dBm) | 10, project row | 14.77 | 14.09 | 14.84 | array |
 | 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
 
-The figures come from one run of `.ci/run` on a clean clone of commit 887f2d1 on this machine.
-That run ended in SIGNOFF FAIL. Two of its failures were rows missed on the drawn array that were not
-yet on the pending list (de_backoff and unit_amplitude_sigma), and they stand there now. Two were
-mended afterwards. The full bench's fast corner at -20 C ran past signoff's default limit of 30
-minutes and gave no figures, so its column comes from `signoff sim signoff/polar_pa.toml full
---corner fast --at temp=-20` on the same circuit, and the bench now allows 75 minutes. The power-up
-deck probed the array's inner nets by their schematic names, so one of its measures failed and the
-run gave no figure, although the lift it printed was 6.6 mV. The deck now uses the drawn names,
-and its figure is confirmed by `signoff sim signoff/polar_pa.toml powerup --corner fast`. pa_array's own
-configuration passed whole in that run: DRC, LVS, extraction, its output row and both planted
-faults. The slow corner's own temperature is -20 C and the fast corner's 85 C, so their
-own-temperature figures repeat one of the two temperature columns.
+The figures come from one run of `.ci/run` on a clean clone of commit 63e2c3a on this machine,
+with an empty HOME. It passed: pa_array's configuration ended in SIGNOFF PASS (DRC, LVS,
+extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN, with every
+failing row on the pending list. The slow corner's own temperature is -20 C and the fast corner's
+85 C, so their own-temperature figures repeat one of the two temperature columns.
 
-The CI run took 67 minutes of wall time on 8 cores, more than the hour it must stay under: pa_array's
-configuration took 8 minutes and polar_pa's benches 58. One point of the full bench costs about 16
-CPU minutes on the extracted array (34 ns of transient, seven points), the sweep 97, 91 and 95 CPU
-minutes at tt, slow and fast, the mismatch bench 5, 5 and 6, the carrier bench about 2 a corner,
-the power-up bench about 15 and the array's own bench about 3 a corner. The sweep is the bulk, and
-its cost is set by the decoder's XSPICE devices, which hold trtol at 1 (design notes).
+The run took 3250 s (54 minutes) of wall time on 8 cores. The two configurations run side by side,
+and signoff gets 12 job slots, so the sweep's nine segments start with the full bench's seven
+points. CPU time of each bench, read from the sweep's and the mismatch bench's own accounting and
+from the simulator processes for the others: the sweep 91, 90 and 94 minutes at tt, slow and fast
+(three segments of about 30), each full-bench point 11 to 13 minutes (seven points), the power-up
+run about 10, the mismatch bench 5.6, 5.7 and 6.1, and the array's own bench about 2 a corner.
+The carrier bench's 60 samples take a few seconds each. In pa_array's configuration DRC took
+300 s, LVS 208 s and extraction 182 s of wall time. The sweep is two thirds of the total.
 
 ## Ports
 

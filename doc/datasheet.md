@@ -61,29 +61,29 @@ Each figure is the worst over the runs named, with the drawn array extracted. Th
 27 C unless two temperatures are given. Where two efficiencies are given, the first is drain
 efficiency as the specification defines it (output over the drain supply's power) and the second
 counts every supply, the pre-charge rail's charge, which returns to the drains every cycle, among
-them. The figures come from the CI run and single-bench runs that the README names.
+them. The figures come from the CI run that the README names.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.79 / 13.92 (14.43 at 27 C) | 13.60 / 12.49 (open) | 15.38 / 14.61 | full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 42.6 / 32.8 | 38.6 / 28.8 (open) | 40.9 / 32.6 | full |
-| efficiency from every supply (%), -20 C / 85 C | | 15.8 / 12.9 | 15.5 / 12.0 | 15.2 / 12.6 | full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 190.9 | 147.5 | 229.3 | full |
-| pre-charge rail current at code 63 (mA), own temperature | | 5.1 | 0.0 | 7.5 | full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.68 / 2.45 | 2.46 / 2.16 | 2.93 / 2.67 | full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.261 / 1.220 | 1.183 / 1.158 | 1.277 / 1.270 | full |
-| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.341 / 1.333 (open) | 1.270 / 1.269 | 1.420 / 1.397 (open) | full |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 4.03 / 4.92 | 6.01 / 4.45 | 3.55 / 3.89 | full |
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.92 / 14.02 (14.55 at 27 C) | 13.66 / 12.56 (open) | 15.56 / 14.75 | full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 41.4 / 32.4 | 37.3 / 28.4 (open) | 40.4 / 32.5 | full |
+| efficiency from every supply (%), -20 C / 85 C | | 15.9 / 13.0 | 15.5 / 12.2 | 15.5 / 12.8 | full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 194.5 | 149.9 | 232.6 | full |
+| pre-charge rail current at code 63 (mA), own temperature | | 4.9 | 0.0 | 7.3 | full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.66 / 2.42 | 2.43 / 2.14 | 2.96 / 2.67 | full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.265 / 1.224 | 1.174 / 1.158 | 1.278 / 1.270 | full |
+| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.318 / 1.301 | 1.270 / 1.225 | 1.347 / 1.344 (open) | full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 1.89 / 2.93 | 2.83 / 2.03 | 2.25 / 2.31 | full |
 | rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 3.76 | 6.50 | 3.10 | sweep |
-| code nearest 6 dB back-off | | 15 | 19 | 14 | sweep |
-| drain efficiency at that code (%) | 18 | 20.2 | 20.3 | 17.6 (open) | sweep |
-| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.85 | 3.50 (open) | 0.79 | unit_mismatch |
-| unit-cell phase sigma, 40 seeds (deg) | | 0.62 | 1.37 | 0.68 | unit_mismatch |
+| AM-PM, codes 32 to 63 (deg) | 8 | 1.52 | 3.03 | 1.22 | sweep |
+| code nearest 6 dB back-off | | 14 | 18 | 13 | sweep |
+| drain efficiency at that code (%) | 18 | 22.0 | 20.8 | 19.3 | sweep |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.92 | 3.93 (open) | 0.84 | unit_mismatch |
+| unit-cell phase sigma, 40 seeds (deg) | | 0.69 | 1.46 | 0.73 | unit_mismatch |
 | carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | carrier |
-| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.9 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
-| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.6 | powerup |
-| array alone at code 63 (dBm) | 10, project row | 14.65 | 14.00 | 14.70 | array |
+| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.8 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
+| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.5 | powerup |
+| array alone at code 63 (dBm) | 10, project row | 14.77 | 14.09 | 14.84 | array |
 | 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
 
 
@@ -140,22 +140,22 @@ rf_out at code 63.
 
 | corner, temperature | envelope delay (ps) | carrier delay (ps) | phase change after the sampling edge (ns) |
 |---|---|---|---|
-| tt, 27 C | 875 | 394 | 3.76 |
-| tt, -20 C | 860 | 387 | 3.75 |
-| tt, 85 C | 893 | 405 | 3.77 |
-| slow, -20 C | 1199 | 519 | 3.96 |
-| slow, 85 C | 1244 | 918 | see below |
-| fast, -20 C | 650 | 304 | 3.63 |
-| fast, 85 C | 779 | 322 | 3.74 |
+| tt, 27 C | 676 | 402 | 3.55 |
+| tt, -20 C | 661 | 395 | 3.54 |
+| tt, 85 C | 693 | 413 | 3.56 |
+| slow, -20 C | 819 | 529 | 3.57 |
+| slow, 85 C | 879 | 929 | see below |
+| fast, -20 C | 562 | 310 | 3.53 |
+| fast, 85 C | 594 | 328 | 3.54 |
 
 The last column is one clock plus the envelope delay less the carrier delay, the moment at which
 the baseband should change the carrier's phase at lo_p so that amplitude and phase of a symbol meet
 at rf_out. The carrier delay at slow and 85 C reads one carrier period (410 ps) above the trend of
 the other corners, so its edge pairing most likely slipped by a period, as it once did at the slow
-corner before; taken as 508 ps it gives 4.02 ns. We publish one value, 3.82 ns after the rising clk
-edge that samples the code, which leaves at most 0.2 ns of skew at any corner, twice what the
-schematic left, because the drawn lines slow the slow corner's envelope. The EVM model must apply
-that skew.
+corner before; taken as 519 ps it gives 3.64 ns. We publish one value, 3.58 ns after the rising clk
+edge that samples the code, which leaves at most 0.06 ns of skew at any corner. The sg13g2_buf_8
+enable buffers took about 200 ps off the envelope delay of the earlier sg13g2_buf_1, and most of
+the spread between corners with it. The EVM model must apply that skew.
 
 ## Plots
 
@@ -169,10 +169,12 @@ that the README names.
 ![AM-AM and AM-PM](am_am_pm.png)
 
 With up to 62 disabled cells loading lop and lon, the enabled cells' switch gates are slowest at low
-codes. At the slow corner and 85 C, on the reduced circuit (schematic cells with the drawn wire loads, `make
-gate-edges`), lop swings from 0.16 to 0.87 V at the cells with 85 ps edges at codes 1 to 17, and the
-enabled switch gates reach 1.09 to 1.11 V with 72 to 75 ps rises and 57 ps falls. Drain efficiency
-there is 13.5% at code 13 and 17.1% at code 17, which is why the back-off efficiency is tight.
+codes. At the slow corner and 85 C, on the reduced circuit (schematic cells with the drawn wire
+loads, `make gate-edges`, run on the circuit before the 7.0 pF secondary MIM and the sg13g2_buf_8
+enable buffers), lop swings from 0.16 to 0.87 V at the cells with 85 ps edges at codes 1 to 17, and
+the enabled switch gates reach 1.09 to 1.11 V with 72 to 75 ps rises and 57 ps falls. Drain
+efficiency there is 13.5% at code 13 and 17.1% at code 17, which is why the back-off efficiency is
+tight.
 
 ![Switch-gate edges at low codes](gate_edges.png)
 
@@ -186,11 +188,11 @@ there is 13.5% at code 13 and 17.1% at code 17, which is why the back-off effici
 ## Open items
 
 signoff/pending lists every row not met, with its figure and reason. On the drawn array these
-are the full-code output and drain efficiency at slow and 85 C, the back-off efficiency at fast,
-the thin-oxide row (the enable and the NAND stack), the unit-cell amplitude spread at slow, and the
-carrier buffer's skew and duty under mismatch. Two crossed corners miss too: AM-PM at ss with
-typical or bcs passives, and drain efficiency at ff with wcs passives. The EVM model, the decoder's
-own bench and its OpenROAD flow are not built yet.
+are the full-code output and drain efficiency at slow and 85 C, the thin-oxide row at the enables
+of the fast corner, the unit-cell amplitude spread at slow, and the carrier buffer's skew and duty
+under mismatch. Two crossed corners miss too, on the reduced circuit: AM-PM at ss with bcs
+passives, and drain efficiency with wcs passives at ff and at tt. The EVM model, the decoder's own
+bench and its OpenROAD flow are not built yet.
 
 ## Changes from the 65 nm form
 

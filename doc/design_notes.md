@@ -404,7 +404,8 @@ drawn tree's resistance and capacitance, which slow every edge at the cells.
 ### Unit-cell amplitude spread at slow
 
 The mismatch bench gave 3.50% of amplitude sigma at slow against the 1% row, and 0.85% and 0.79% at
-tt and fast. We ran the same 40 seeds at slow with the mismatch confined to one group of the cell's
+tt and fast, in the first CI run on the drawn array, and 3.93%, 0.92% and 0.84% on the present
+circuit. We ran the same 40 seeds at slow with the mismatch confined to one group of the cell's
 devices at a time (the other devices of the cell apart carried mm_ok=0), on the present circuit:
 
 | devices with mismatch | amplitude sigma (%) | phase sigma (deg) |
@@ -460,6 +461,17 @@ The CI run took 67 minutes, over the hour. Three changes, each checked before it
   three segments instead of four, which saves 4 of 80 clocks a corner.
 - The two sign-off configurations run side by side, because pa_array's DRC and LVS use one core
   each for most of their 8 minutes.
+- signoff counts a command bench as one job, whatever it runs inside. With 8 job slots the first
+  CI run of these changes started the sweep at tt beside the full bench's seven points, and the
+  sweep's slow and fast corners only when those points ended, about 16 minutes in. That run was
+  stopped at 37 minutes, when it was plain that it would end past the hour. Moving the sweep ahead
+  of the full bench in the configuration did not change signoff's order, and that run was stopped
+  after 10 minutes. With 12 job slots every long run starts at once, and `.ci/run` on a clean clone
+  of 63e2c3a passed in 3250 s.
+
+With three segments the first code of the last segment (43) read 0.5 deg off its neighbours at
+fast, and its step 0.033 dB against 0.045 dB on either side, a remnant of the lead-in settling.
+The AM-PM figure of that corner (1.22 deg) includes it, and every step still rises.
 
 ## Open
 
