@@ -450,12 +450,13 @@ lines, or wider spacing, would take the 60 fF between them down to a few fF.
 
 ### CI time
 
-The CI run took 67 minutes, over the hour. Three changes, each checked before it went in:
+The CI run took 67 minutes, over the hour. These changes brought it under:
 
 - The full and power-up benches now run with xtrtol=7, as the sweep does. At tt the full bench
   took a third less time and moved output by 0.005 dB, efficiency by 0.14 points, cascode stress
   by 6 mV and the 63 to 32 phase step by 0.05 deg. A 10 ps step limit on top of it cut another
-  third of the time points but moved the phase step by 0.5 deg and cascode stress by 23 mV, so the limit stays at 5 ps.
+  third of the time points but moved the phase step by 0.5 deg and cascode stress by 23 mV, so
+  the limit stays at 5 ps.
 - The sweep's top segment (codes 48 to 63, fast) at a 7.5 ps limit saved only 12% of its time,
   moved the phase by 0.8 deg and drain power by 0.7%, so the sweep also keeps 5 ps. It now runs in
   three segments instead of four, which saves 4 of 80 clocks a corner.
