@@ -1,5 +1,5 @@
 pa_array alone at full code into its transformer and 50 ohm
-.include ../spice/pa_xfmr.spice
+.include ../spice/pa_network.spice
 .include ../spice/pa_array_wires.spice
 
 .param vdd=1.20
@@ -45,7 +45,7 @@ xarr
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_array
 xwires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prncell prn pa_array_wires
-xout dp dn vdd_pa rf_out vss pa_xfmr kh=0.20 c2=7.0p l2=0.35e-9
+xout dp dn vdd_pa rf_out vss pa_network
 rload rf_out vss 50
 
 * Five carrier cycles settle the tank to within 0.02 dB, and the next ten are measured. The spare

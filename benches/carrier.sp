@@ -1,7 +1,7 @@
 polar_pa carrier_buf driving the array's carrier and pre-charge lines at code 32
 .include ../spice/pa_array_wires.spice
 .include ../spice/pa_decap.spice
-.include ../spice/pa_xfmr.spice
+.include ../spice/pa_network.spice
 
 .param flo=2.44e9 tlo={1/flo} edge=25p
 
@@ -36,8 +36,8 @@ xloadprn prncell 0 cparasitic c=1500f
 xon vdd lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_unit m=32
 xoff 0 lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_unit m=32
 
-* transformer as the top level sets it, load and decoupling
-xout dp dn vdd_pa rf_out 0 pa_xfmr kh=0.20 c2=7.0p l2=0.35e-9
+* tuned network, load and decoupling
+xout dp dn vdd_pa rf_out 0 pa_network
 rload rf_out 0 50
 xdecap vdd 0 pa_decap
 

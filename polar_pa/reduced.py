@@ -17,14 +17,6 @@ CELLS = 63
 SPICE = netlist.ROOT / "spice"
 
 
-def network():
-    """The transformer's instance parameters, as the top level sets them."""
-    found = re.search(r"(?m)^xout\s.*\bpa_xfmr\b(.*)$", (SPICE / "polar_pa.spice").read_text())
-    if not found:
-        raise ValueError("spice/polar_pa.spice has no pa_xfmr instance xout")
-    return found[1].strip()
-
-
 def grouped_cells(text):
     """A kit cparasitic inside a grouped instance scales only when its own line carries m=1."""
     return re.sub(r"(?mi)^(x\S+\s+\S+\s+\S+\s+cparasitic\b(?:(?!\bm=).)*)$", r"\1 m=1", text)
@@ -54,7 +46,7 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
     return f"""* polar_pa reduced circuit, code {code}
 .include {header}
 .include {cells}
-{netlist.inline(SPICE / "pa_xfmr.spice")}
+{netlist.inline(SPICE / "pa_network.spice")}
 {netlist.inline(SPICE / "pa_array_wires.spice")}
 {netlist.inline(SPICE / "pa_decap.spice")}
 {options}
@@ -80,7 +72,7 @@ xloadprn prncell 0 cparasitic c=1500f
 {cell}
 xoff 0 lopcell loncell prpcell prncell {off_drains} vcas vpre vdd vsscell pa_unit m={CELLS + 1 - code}
 {off_ammeters}
-xout dp dn vdd_pa rf_out 0 pa_xfmr {network()}
+xout dp dn vdd_pa rf_out 0 pa_network
 xdecap vdd 0 pa_decap
 rload rf_out 0 50
 

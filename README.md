@@ -121,7 +121,7 @@ and its OpenROAD flow, and the two planted faults that wait for them.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: pa_unit, carrier_buf, casc_bias |
-| spice/ | pa_array (written from the bit-to-position table), its wire resistances (written from the drawing), pa_xfmr, the vdd decoupling, therm_dec's co-simulation view, polar_pa |
+| spice/ | pa_array (written from the bit-to-position table), its wire resistances (written from the drawing), pa_xfmr and pa_network (pa_xfmr as tuned on the drawn array), the vdd decoupling, therm_dec's co-simulation view, polar_pa |
 | rtl/ | therm_dec in SystemVerilog |
 | layout/ | the array's Magic script, its make rules and the bit-to-position table |
 | benches/ | the full deck and its measurement, the sweep, the array's own bench, the mismatch, carrier and power-up benches, the reduced circuit and the crossed corners |
