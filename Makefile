@@ -9,7 +9,7 @@ CELLS := pa_unit carrier_buf casc_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build full sweep crossed agreement gate-edges test pytest signoff generated plots clean
+.PHONY: all build full sweep model crossed agreement gate-edges test pytest signoff generated plots clean
 
 all: full
 
@@ -41,6 +41,9 @@ full: build
 
 sweep: build
 	signoff sim signoff/polar_pa.toml sweep --corner tt
+
+model: build
+	signoff sim signoff/polar_pa.toml model --corner tt
 
 # reduced circuit at the crossed corners, and carrier_buf at sf and fs; a design check outside CI
 crossed: build
@@ -82,7 +85,8 @@ test: build pytest signoff
 # datasheet plots from the last signoff run
 RUNS ?= build/signoff/polar_pa/spec
 plots:
-	$(PYTHON) tools/plots.py --full $(RUNS)/full/tt --sweep $(RUNS)/sweep/tt $(RUNS)/sweep/slow $(RUNS)/sweep/fast
+	$(PYTHON) tools/plots.py --full $(RUNS)/full/tt --sweep $(RUNS)/sweep/tt $(RUNS)/sweep/slow $(RUNS)/sweep/fast \
+		--model $(RUNS)/model/tt $(RUNS)/model/slow $(RUNS)/model/fast
 
 clean:
 	rm -rf build

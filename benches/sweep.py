@@ -52,9 +52,10 @@ def bit_source(bit, changes, vdd_name="vdd"):
     return f"vcode{bit} code{bit}_source 0 pwl({' '.join(points)})\nrcode{bit} code{bit}_source code{bit} 50"
 
 
-def deck(header, cells, design, changes, end):
+def deck(header, cells, design, changes, end, save="v(rf_out) v(lo_p) v(supply_pa) i(vsupply_pa)", title="code sweep segment",
+         step="10p"):
     codes = "\n".join(bit_source(bit, changes) for bit in range(6))
-    return f"""* polar_pa code sweep segment
+    return f"""* polar_pa {title}
 .include {header}
 .include {cells}
 {design}
@@ -62,6 +63,10 @@ def deck(header, cells, design, changes, end):
 * The decoder's XSPICE devices set trtol to 1 for the whole run. 7 costs 35% less and moved every
 * top step by under 4% and the AM-PM spread by 0.01 deg, against a uniform 0.4 deg of phase.
 .option xtrtol=7
+
+* The step limit is 10 ps. Against 5 ps it took about a third fewer time points, moved the AM-PM
+* spread by -0.67 and -0.34 deg and back-off efficiency by -0.5 and +0.2 points at slow and fast,
+* and left every step rising and the back-off code unchanged.
 
 {netlist.sources(CARRIER_HZ)}
 
@@ -78,8 +83,8 @@ xpa vdd_pa vdd 0 lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out 
 rload rf_out 0 50
 
 .control
-save v(rf_out) v(lo_p) v(supply_pa) i(vsupply_pa)
-tran 2p {end:.6e} 0 5p
+save {save}
+tran 2p {end:.6e} 0 {step}
 set filetype=binary
 write segment.raw
 .endc

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 import full_post
+import model as model_bench
 import sweep
-from polar_pa import array, measure
+from polar_pa import array, blocks, measure, raw
 
 F0 = 2.44e9
 
@@ -168,3 +169,67 @@ def test_full_fails_when_the_decoder_did_not_switch():
     vectors["v(xpa.en1)"] = np.full_like(vectors["time"], 1.2)
     with pytest.raises(measure.MeasureError, match="still high"):
         full_post.figures(vectors)
+
+
+def model_vectors(powers_dbm, envelope_ps=600, buffer_ps=330, driver_ps=100, network_ps=60, vdd=1.2):
+    clock = 8 / F0
+    _, windows, end = model_bench.agreement_plan()
+    time = np.linspace(0, end, int(end * F0 * 400) + 1)
+    square = lambda delay: vdd * ((time >= delay) & (np.mod((time - delay) * F0, 1.0) < 0.5))
+    level = np.zeros_like(time)
+    for index, code in enumerate(model_bench.AGREEMENT_CODES):
+        amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (powers_dbm[code] / 10))
+        level = np.where(time > (index + 2) * clock + (envelope_ps * 1e-12 if index == 0 else 0.0), amplitude, level)
+    start = 10e-12
+    gate_s = start + (buffer_ps + driver_ps) * 1e-12
+    lag = 2 * math.pi * F0 * (gate_s + network_ps * 1e-12)
+    return {
+        "time": time,
+        "v(clk)": vdd * (np.mod(time * F0 / 8, 1.0) < 0.5),
+        "v(lo_p)": square(start),
+        "v(xpa.lop)": square(start + buffer_ps * 1e-12),
+        f"v({model_bench.PROBE})": square(gate_s),
+        "v(rf_out)": -level * np.cos(2 * math.pi * F0 * time - math.pi / 2 - lag),
+    }
+
+
+POWERS = {63: 14.5, 52: 14.2, 40: 13.7, 32: 13.1, 24: 11.8, 16: 9.4, 8: 4.3, 4: -1.2}
+
+
+def test_model_agreement_reads_each_code_and_the_skew():
+    powers, skew = model_bench.agreement_figures(model_vectors(POWERS), 1.2)
+    assert powers == pytest.approx(POWERS, abs=0.01)
+    # one clock plus the envelope delay less the carrier delay, against the published 3.58 ns
+    expected = 8 / F0 + 600e-12 - (330 + 100 + 60) * 1e-12 - 3.58e-9
+    assert skew == pytest.approx(expected, abs=8e-12)
+
+
+def test_model_skew_follows_each_path_with_its_sign():
+    _, late = model_bench.agreement_figures(model_vectors(POWERS, envelope_ps=900), 1.2)
+    _, slow_carrier = model_bench.agreement_figures(model_vectors(POWERS, buffer_ps=430), 1.2)
+    _, nominal = model_bench.agreement_figures(model_vectors(POWERS), 1.2)
+    assert late - nominal == pytest.approx(300e-12, abs=10e-12)
+    assert slow_carrier - nominal == pytest.approx(-100e-12, abs=10e-12)
+
+
+def test_model_agreement_fails_without_the_gate_probe():
+    vectors = model_vectors(POWERS)
+    del vectors[f"v({model_bench.PROBE})"]
+    with pytest.raises(raw.RawError):
+        model_bench.agreement_figures(vectors, 1.2)
+
+
+def test_model_phase_noise_from_input_noise():
+    # 1 mV over lo_p's 1.2 V in 25 ps is 20.8 fs, 0.319 mrad at 2.44 GHz
+    assert model_bench.carrier_phase_noise(1e-3, 1.2) == pytest.approx(2 * math.pi * F0 * 1e-3 * 25e-12 / 1.2)
+    assert model_bench.carrier_phase_noise(2e-3, 1.2) == pytest.approx(2 * model_bench.carrier_phase_noise(1e-3, 1.2))
+
+
+@pytest.mark.parametrize("log", ["", "figures 1 2\nfigures 3\n", "figures 1e-3 nan\n", "figures  \n", "figures 1 x\n"])
+def test_block_figures_fail_on_a_garbled_log(log):
+    with pytest.raises(blocks.SimulationError):
+        blocks.figures("cell", log)
+
+
+def test_block_figures_read_their_line():
+    assert blocks.figures("cell", "noise\nfigures 4.6e-4 2.27e-03\nend\n") == [4.6e-4, 2.27e-3]

@@ -62,16 +62,58 @@ def transfer_plot(runs, out):
     figure.savefig(out)
 
 
+def efficiency_plot(runs, out):
+    figure, (power, efficiency) = plt.subplots(2, 1, figsize=(6, 5), dpi=110, sharex=True)
+    for run in runs:
+        with open(run / "codes.csv", newline="") as handle:
+            rows = list(csv.DictReader(handle))[1:]
+        codes = np.array([int(row["code"]) for row in rows])
+        pout = np.array([float(row["pout_dbm"]) for row in rows])
+        drain = np.array([float(row["drain_mw"]) for row in rows])
+        power.plot(codes, pout, ".-", label=run.name)
+        efficiency.plot(codes, 100 * 10 ** (pout / 10) / drain, ".-", label=run.name)
+    power.set_ylabel("output (dBm)")
+    power.set_title("Output and drain efficiency against code, extracted array")
+    efficiency.set_ylabel("drain efficiency (%)")
+    efficiency.set_xlabel("code")
+    for axis in (power, efficiency):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def evm_plot(runs, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
+    for run in runs:
+        with open(run / "evm_backoff.csv", newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        axis.plot([float(row["pout_avg_dbm"]) for row in rows], [float(row["evm_db"]) for row in rows], "o-",
+                  label=run.name)
+    axis.axhline(-28, color="grey", linestyle="--", linewidth=1)
+    axis.set_xlabel("average output power (dBm)")
+    axis.set_ylabel("EVM (dB)")
+    axis.set_title("20 MHz 64-QAM OFDM EVM, model with the corner's table")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full", type=Path, help="a run folder of the full bench")
     parser.add_argument("--sweep", type=Path, nargs="*", default=[], help="run folders of the sweep bench")
+    parser.add_argument("--model", type=Path, nargs="*", default=[], help="run folders of the model bench")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     if args.full:
         drain_plot(args.full, args.out / "drain_full_code.png")
     if args.sweep:
         transfer_plot(args.sweep, args.out / "am_am_pm.png")
+        efficiency_plot(args.sweep, args.out / "efficiency.png")
+    if args.model:
+        evm_plot(args.model, args.out / "evm.png")
 
 
 if __name__ == "__main__":

@@ -474,6 +474,121 @@ With three segments the first code of the last segment (43) read 0.5 deg off its
 fast, and its step 0.033 dB against 0.045 dB on either side, a remnant of the lead-in settling.
 The AM-PM figure of that corner (1.22 deg) includes it, and every step still rises.
 
+## The model, the decoder's bench and its flow
+
+The model bench (benches/model.py) runs four parts at its corner: the block simulations that give
+the model its parameters, the corner's table on the reduced circuit (codes 1 to 63, each from the
+operating point for 1.5 clocks), one unit cell apart at 40 mismatch seeds, and codes 63, 52, 40,
+32, 24, 16, 8 and 4 on the whole circuit with the drawn array through the decoder. The EVM then
+comes from polar_pa/evm.py with the table, the worst of eight mismatch draws, the skew left after the
+published alignment and the carrier-path noise. The figures below are from `signoff sim
+signoff/polar_pa.toml model` at each corner on the circuit of this round, unless a line says
+scratch.
+
+| corner | EVM (dB) | lookup alone | R_u (ohm) | I_lim (mA) | drain C (pF) | load (ohm, deg) | network efficiency | skew (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40.1 | -40.5 | 108.6 | 2.27 | 3.47 | 97.3, 26.2 | 64.2% | -31 | 20.5 |
+| slow | -40.7 | -41.9 | 128.1 | 1.45 | 3.49 | 107.2, 7.2 | 67.9% | -16 | 20.5 |
+| fast | -40.1 | -40.4 | 105.4 | 2.99 | 3.46 | 82.5, 39.3 | 59.5% | -41 | 21.9 |
+
+The lookup carries the EVM. Code 1 is 2.9 to 4.7% of full amplitude, so the steps at low codes stay
+small, and unit mismatch and skew add well under 1 dB. The carrier-path noise, 0.24 to 0.39 mrad a
+carrier edge from .noise of the first inverter at its trip point, adds nothing visible.
+
+### Model against the extracted array
+
+Three forms of the equations were tried against the eight codes.
+
+1. The smaller of the switch law and the current limit, with R_p the magnitude of the drains' load
+   (scratch, tt, eight codes in rising order at a 5 ps step limit): 1.4 to 3.1 dB above the
+   extracted array, worst at code 24 beside the knee near code 21.
+2. The load's angle in the delivered power, and the two laws joined as 1/V^2 = 1/V_sw^2 + 1/V_cl^2,
+   which lies 3 dB under both at the knee (in the bench): 0.50 dB at tt (code 8), 0.77 dB at slow
+   (codes 4 and 63, model high) and 0.73 dB at fast (code 8, model low). This form is kept.
+3. The DC balance of ideal half sines solved with the cell's measured I-V curve, which needs no
+   joining rule and gives half the k0 of the law above (scratch, tt): 1.4 to 2.3 dB above the
+   extracted array. The equations leave out the drains' hard switching and the p/n overlap, and
+   the doubled on-resistance of the law stands in for them.
+
+The eight-code run itself moves by the order of the codes. At tt, codes 4, 8 and 16 read -1.15,
+4.27 and 9.42 dBm in rising order and -0.47, 5.24 and 9.85 dBm in falling order, while codes 40 to
+63 agree within 0.07 dB. The cause was not found in this round. The vcas and vpre rails settle in
+about 3 and 1 ns, so they are not it. The bench runs the codes falling, because its first step
+(0 to 63) then times the envelope exactly as the full bench timed the published alignment, and
+it saves the lead-in clock. model_agreement stays open at 0.77 dB. A typical-corner copy of the row
+(0.495 dB) is what the planted cascode fault is judged on.
+
+### The corner table against the sweep
+
+Normalised to code 63, the reduced circuit's table at tt differs from the CI sweep of the whole
+circuit by more than the 0.1 dB and 1 deg it should hold:
+
+1. 1.5 clocks from the operating point: +0.72 dB and 18 deg at code 1, +0.74 dB at code 9,
+   -0.27 dB at code 25, under 0.07 dB and 0.8 deg from code 41 up.
+2. 1.0 clock: not settled. It sat 0.88 dB and 4.9 deg from the 1.5-clock table, because the
+   carrier's start from the operating point rings vdd through the package's 1 nH.
+3. 4.0 clocks at codes 1, 9, 25, 33 and 63 (scratch): +0.84 dB and 16 deg, +0.86, -0.25 and
+   -0.13 dB, which is the 1.5-clock result again.
+
+So the gap belongs to the reduced circuit (grouped schematic cells with lumped wire loads), not to
+its settling. Its effect on the EVM is small: -40.52 dB with the reduced table against -40.80 dB
+with the sweep's own table at tt (-41.53 and -40.53 dB at slow and fast). The table stays on the
+reduced circuit, because a sweep inside the model bench would cost 90 CPU minutes a corner, and the
+gap stands in the pending list.
+
+### The planted circuit fault
+
+Static slips hardly move the EVM, because the lookup is taken from the same faulty circuit. On the
+reduced table at tt (scratch): a p-side cascode drawn 600 um wide lowered full-code output by
+9.9 dB but made the table more linear; thin-oxide cascodes at L = 0.45 um raised code 1 to 14.9% of
+full amplitude and the EVM to -34.3 dB, and at L = 0.13 um to -33.5 dB, both inside -28 dB. The
+fault therefore aims at the agreement. With sg13_lv_nmos cascodes in the schematic and the drawn
+array unchanged, the cell's block simulation gives R_u = 53 ohm and I_lim = 7.2 mA, and the model
+reads 1.4 to 8.1 dB above the extracted array at tt.
+
+### Unit mismatch inside the model bench
+
+The 40-seed run now lives in the model bench, which prints unit_amplitude_sigma as before, and the
+separate mismatch bench is gone. At 1.0 clock instead of 1.5 (scratch) the sigma read 0.87, 9.3
+and 0.81% at tt, slow and fast against 0.92, 3.93 and 0.84%, so the slow corner had not settled
+and the run keeps 1.5 clocks.
+
+### CI time
+
+The model bench costs about 21 CPU minutes a corner: 11 for the eight codes, 5 for the table and 6
+for the mismatch seeds. Three corners and a rerun under the planted fault would have taken CI past
+the hour, so:
+
+- The eight-code run and the sweep use a 10 ps step limit. On the eight codes at tt it cut the
+  time from 986 to 647 s and moved output by at most 0.08 dB against 5 ps (20 ps took 729 s;
+  reltol 1e-3 took 933 s and changed nothing, because 73% of the steps sat at the limit). On the
+  sweep (scratch, slow and fast, all three segments) it cut the time points of a segment from
+  20,202 to 12,293, left every step rising and the back-off code unchanged, and moved the AM-PM
+  spread from 3.03 to 2.36 deg at slow and 1.22 to 0.88 deg at fast, and back-off efficiency from
+  20.8 to 20.3% and 19.3 to 19.5%. Per code the phase moved by up to 2.1 deg and the amplitude by
+  up to 0.23 dB, smoothly. Both rows keep more than 4.9 deg and 1.3 points of margin. The full
+  bench keeps 5 ps, because its stress rows have less.
+- The planted fault is judged on the typical corner's copy of the agreement row, so it reruns the
+  model bench once, after every other check.
+
+### Decoder bench and flow
+
+The logic bench (benches/logic.py, testbenches in benches/logic) made 24,493 checks over every
+ordered pair of codes and 4,000 random cycles with 96 resets, and 35 in the reset test from unknown
+inputs: no failure and no unknown output, in about 1.5 CPU seconds. The planted input-rank reset
+fault gave 190 failures and 63 unknown outputs. Icarus 13 reports $isunknown of a bit chosen by a
+variable index as 1 even when the bit is 0, so the reset test compares each bit with x and z and
+checks the word with $isunknown.
+
+The stock OpenROAD flow (benches/flow.py, flow/) placed and routed therm_dec in a die of about
+156 um square with 296 cells (69 flops, 21 clock buffers, 96 repair buffers) in about 3 CPU
+minutes on two cores. The router ended with no violation after four passes, and the final database
+holds no marker. The worst slack with a 5% derate was hold at both corners: 0.467 ns at slow (input
+code[5] to its flop) and 0.192 ns at fast (a flop to en[32]); setup had 1.41 and 1.99 ns. The
+platform has one extraction rules file, so both corners use nominal parasitics. The flow's
+`make lvs` fails as installed and is not run. OpenROAD 26Q2 hands Tcl a handle, not a list, from
+getAllMarkers of a marker category, so the marker count uses getMarkerCount.
+
 ## Open
 
 The output and efficiency at slow and 85 C, back-off efficiency at fast, the thin-oxide peak at the
