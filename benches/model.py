@@ -131,7 +131,7 @@ def carrier_phase_noise(noise_v, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--symbols", type=int, default=None, help="OFDM symbols (the model's own count if unset)")
     args = parser.parse_args()
     try:

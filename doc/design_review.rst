@@ -68,8 +68,10 @@ First review
        aim.
      - medium
      - Segments and codes run side by side, and circuit faults aim at short rows.
-     - CI wall time in the README. The two circuit faults built so far aim at the array's own
-       row (array_pout, about 2 CPU minutes a corner). The model's fault waits for the model.
+     - CI wall time in the README. The two array faults aim at the array's own row
+       (array_pout, about 2 CPU minutes a corner). The model's fault is judged on the typical
+       corner's copy of model_agreement, so it reruns the model bench (about 21 CPU minutes)
+       once, and the sweep and the model's eight codes run at a 10 ps step limit.
    * - 8
      - Sweep cost over the default run limit.
      - medium
@@ -122,8 +124,9 @@ Second review
      - The enables change on the rising clk edge one clock after the edge that samples the
        code, and the decoder view carries the kit flop's clock-to-Q. ``full`` measures the
        envelope delay from that edge and the carrier delay from lo_p to rf_out at each
-       corner. Applying the remaining skew in the EVM model waits for the model.
-     - ``full`` (envelope_delay_ps, carrier_delay_ps). The model is on the pending list.
+       corner, and the model bench measures both again at its own corner and applies what is
+       left after the published 3.58 ns to the EVM.
+     - ``full`` (envelope_delay_ps, carrier_delay_ps) and ``model`` (skew_ps, evm_db).
 
 Review of the revision
 ----------------------

@@ -20,6 +20,14 @@ CARRIER_HZ = 2.44e9
 CLOCK_S = 8 / CARRIER_HZ
 
 
+def finish(figure, axes, out):
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def drain_plot(run, out):
     vectors = raw.read(run / "full.raw")
     time = raw.vector(vectors, "time")
@@ -40,14 +48,17 @@ def drain_plot(run, out):
     figure.savefig(out)
 
 
+def columns(path, names):
+    """Columns of a CSV file that a bench wrote, as arrays."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    return [np.array([float(row[name]) for row in rows]) for name in names]
+
+
 def transfer_plot(runs, out):
     figure, (power, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=110, sharex=True)
     for run in runs:
-        with open(run / "codes.csv", newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        codes = np.array([int(row["code"]) for row in rows])
-        pout = np.array([float(row["pout_dbm"]) for row in rows])
-        angle = np.array([float(row["phase_deg"]) for row in rows])
+        codes, pout, angle = columns(run / "codes.csv", ("code", "pout_dbm", "phase_deg"))
         upper = codes >= 8
         power.plot(codes[1:], pout[1:], ".-", label=run.name)
         phase.plot(codes[upper], angle[upper] - angle[-1], ".-", label=run.name)
@@ -55,49 +66,32 @@ def transfer_plot(runs, out):
     power.set_title("AM-AM and AM-PM through the decoder, extracted array")
     phase.set_ylabel("phase against code 63 (deg)")
     phase.set_xlabel("code")
-    for axis in (power, phase):
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, (power, phase), out)
 
 
 def efficiency_plot(runs, out):
     figure, (power, efficiency) = plt.subplots(2, 1, figsize=(6, 5), dpi=110, sharex=True)
     for run in runs:
-        with open(run / "codes.csv", newline="") as handle:
-            rows = list(csv.DictReader(handle))[1:]
-        codes = np.array([int(row["code"]) for row in rows])
-        pout = np.array([float(row["pout_dbm"]) for row in rows])
-        drain = np.array([float(row["drain_mw"]) for row in rows])
+        codes, pout, drain = (values[1:] for values in columns(run / "codes.csv", ("code", "pout_dbm", "drain_mw")))
         power.plot(codes, pout, ".-", label=run.name)
         efficiency.plot(codes, 100 * 10 ** (pout / 10) / drain, ".-", label=run.name)
     power.set_ylabel("output (dBm)")
     power.set_title("Output and drain efficiency against code, extracted array")
     efficiency.set_ylabel("drain efficiency (%)")
     efficiency.set_xlabel("code")
-    for axis in (power, efficiency):
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, (power, efficiency), out)
 
 
 def evm_plot(runs, out):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
     for run in runs:
-        with open(run / "evm_backoff.csv", newline="") as handle:
-            rows = list(csv.DictReader(handle))
-        axis.plot([float(row["pout_avg_dbm"]) for row in rows], [float(row["evm_db"]) for row in rows], "o-",
-                  label=run.name)
+        power, value = columns(run / "evm_backoff.csv", ("pout_avg_dbm", "evm_db"))
+        axis.plot(power, value, "o-", label=run.name)
     axis.axhline(-28, color="grey", linestyle="--", linewidth=1)
     axis.set_xlabel("average output power (dBm)")
     axis.set_ylabel("EVM (dB)")
     axis.set_title("20 MHz 64-QAM OFDM EVM, model with the corner's table")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, (axis,), out)
 
 
 def main():

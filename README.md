@@ -92,7 +92,8 @@ The carrier bench's 60 samples take a few seconds each. In pa_array's configurat
 ## Building and testing
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with its XSPICE Icarus bridge,
-Icarus Verilog, xschem, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the
+Icarus Verilog, xschem, Magic, Netgen, KLayout, OpenROAD and Yosys with the OpenROAD flow scripts
+under `$FLOW_HOME`, Python 3 with NumPy and pytest, and `signoff`, the
 sign-off command that judges every row of the specification and the drawn array's DRC, LVS and
 extraction. Only a last line of `SIGNOFF PASS` from `signoff` is a sign-off. While rows stand on
 the pending list it ends in `SIGNOFF OPEN`.
@@ -102,6 +103,9 @@ the pending list it ends in `SIGNOFF OPEN`.
 | `make` | netlists the schematics, draws and extracts the array, compiles the decoder and runs the full bench at tt |
 | `make layout`, `make extract` | the array's layout from layout/pa_array.tcl, and its merged extraction |
 | `make sweep` | runs the code sweep at tt |
+| `make model` | runs the model bench at tt: block parameters, the corner table, 40 mismatch seeds, eight codes on the whole circuit and the EVM |
+| `signoff sim signoff/polar_pa.toml logic` | runs the decoder's self-checking testbench and reset test in Icarus |
+| `signoff sim signoff/polar_pa.toml flow` | takes the decoder through the stock OpenROAD flow and times it at slow and fast |
 | `make crossed` | runs the reduced circuit and the carrier buffer at the crossed corners (outside CI) |
 | `make agreement` | runs the reduced circuit at the locked corners, to set beside the full bench (outside CI) |
 | `make gate-edges` | switch-gate edges at low codes at the slow corner and 85 C, and their plot |
@@ -112,9 +116,9 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 ## Open items
 
-[signoff/pending](signoff/pending) lists every row that is not met yet, with its figure and reason,
-and every part of the specification not built yet: the EVM model, the decoder's self-checking bench
-and its OpenROAD flow, and the two planted faults that wait for them.
+[signoff/pending](signoff/pending) lists every row that is not met yet, with its figure and reason.
+Every row, cell and planted fault of the specification is built. What stays open is listed there
+and in the datasheet, each with its best figure and the attempts recorded in the design notes.
 
 ## Layout of the repository
 
@@ -124,8 +128,9 @@ and its OpenROAD flow, and the two planted faults that wait for them.
 | spice/ | pa_array (written from the bit-to-position table), its wire resistances (written from the drawing), pa_xfmr and pa_network (pa_xfmr as tuned on the drawn array), the vdd decoupling, therm_dec's co-simulation view, polar_pa |
 | rtl/ | therm_dec in SystemVerilog |
 | layout/ | the array's Magic script, its make rules and the bit-to-position table |
-| benches/ | the full deck and its measurement, the sweep, the array's own bench, the mismatch, carrier and power-up benches, the reduced circuit and the crossed corners |
-| polar_pa/ | measurement code, the reduced circuit and the mismatch run, shared by the benches |
+| benches/ | the full deck and its measurement, the sweep, the model bench, the array's own bench, the carrier and power-up benches, the decoder's testbenches and flow script, the reduced circuit and the crossed corners |
+| flow/ | the decoder's configuration, constraints and Tcl for the stock OpenROAD flow |
+| polar_pa/ | measurement code, the output model and its block simulations, the EVM model, the reduced circuit and the mismatch run |
 | tests/ | pytest tests of the measurements; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tools/ | the array table and netlist writer, the merged extraction, the wire-resistance writer, the plot scripts |

@@ -6,6 +6,20 @@ selects how many of 63 identical current-mode inverse Class-D cells follow it. T
 summed in a centre-tapped 1.8:1 transformer that drives 50 ohm. Every figure in this sheet names the
 run that made it and says whether the array in it was the drawn, extracted one or the schematic.
 
+```
+ code[5:0] ──►┌──────────┐ en[63:1] ┌────────────────────────────┐  dp ┌────────────┐
+ clk, rst_n ─►│ therm_dec│─────────►│ pa_array: 63 x pa_unit     │────►│  pa_xfmr   │
+              └──────────┘  (kit    │  NAND(en, lo) ► driver ►   │  dn │ 1.8:1, k .8│──► rf_out
+ lo_p, lo_n ─►┌───────────┐ buffers)│  lv switch + hv cascode    │────►│ Q 12, MIM  │    (50 ohm)
+              │carrier_buf│────────►│  pre-charge PMOS, carrier  │     │ centre tap │
+              └───────────┘ lop,lon │  load in disabled cells    │     └─────▲──────┘
+                   ▲        prp,prn └──────────▲──────▲────────┘           vdd_pa
+                   │ ready    ┌─────────┐ vcas │ vpre │
+                   └──────────│casc_bias│──────┴──────┘
+                     vdd ────►│ detector│◄──── vdd_pa
+                              └─────────┘
+```
+
 ## Operation
 
 A registered decoder turns the code into 63 thermometer enables. Each enable gates one cell through
@@ -178,21 +192,73 @@ tight.
 
 ![Switch-gate edges at low codes](gate_edges.png)
 
+## EVM model
+
+The EVM of the specification comes from a model, because a transistor run of an OFDM frame would
+take days. The model bench builds it at each corner from its own runs:
+
+- The corner's table: output amplitude and phase against lo_p at every code from 1 to 63, on the
+  reduced circuit (carrier buffer, bias, drawn wire loads and the transformer, with the array as an
+  enabled and a disabled group of schematic cells), each code 1.5 clocks from the operating point.
+  Code 0 holds every cell off and is taken as zero output.
+- The lookup: each wanted amplitude, sampled on the 305 MHz clock and held, goes to the code whose
+  table amplitude is nearest, and that code's phase is removed from the carrier, as a baseband
+  lookup would. Peaks above full code clip at code 63.
+- The signal: 20 MHz 64-QAM OFDM as in IEEE 802.11a/g (64-point FFT at 20 MS/s, 48 data and 4
+  pilot subcarriers, 16-sample cyclic prefix), 300 symbols with a fixed seed, average output 8 dB
+  under full code. The error of an ideal clipper on the same frame is swapped for its mean over
+  eight frames of 2,000 symbols, which held the figure within 0.06 dB over eight seeds where the
+  plain frame spread 2.3 dB.
+- Unit mismatch: one cell apart from the groups at 40 fixed seeds gives its amplitude and phase
+  against the mean cell. Eight fixed draws of the 63 cells from those samples (Gaussian with their
+  covariance) are applied as running sums, and the worst draw is the figure.
+- Skew: the eight-code run on the whole circuit times the envelope (clk edge to half of full-code
+  output after a 0 to 63 step) and the carrier (lo_p to rf_out), and what is left after the
+  published 3.58 ns moves the amplitude against the phase.
+- Carrier-path noise: ngspice has no periodic noise analysis and its devices are silent in
+  transient, so this is an estimate. .noise of carrier_buf's first inverter, held at its trip point,
+  gives the input-referred noise from 1 MHz to 20 GHz, which over lo_p's edge slope gives a jitter,
+  applied as a random phase over the channel.
+- The receiver: decimation to 20 MS/s, the 48 data subcarriers and one complex gain, then EVM.
+
+The model also predicts output against code from its own equations, with parameters from block
+simulations at the same corner: one cell side's on-resistance R_u and current limit I_lim (the p
+side switched on, its drain swept), the drain capacitance of the extracted array with every switch
+off, and the load and efficiency of pa_network with that capacitance at the drains:
+
+    V_sw = pi VDD N / (N + k0),  k0 = pi^2 R_u / (2 R_p),   V_cl = (2 / pi) N I_lim R_p
+    1 / V_p^2 = 1 / V_sw^2 + 1 / V_cl^2,                    P_out = eta V_p^2 cos(phi) / (2 R_p)
+
+R_p and phi are the magnitude and angle of the drains' load. The prediction is held against the
+whole circuit with the extracted array at codes 63, 52, 40, 32, 24, 16, 8 and 4, run through the
+decoder one code a clock.
+
+## Decoder
+
+therm_dec is synthesisable SystemVerilog. Its self-checking testbench runs every ordered pair of
+codes on consecutive clocks and 4,000 random cycles against its own reference, with resets asserted
+in either clock phase and released mid-run. The reset test starts with clk, rst_n and code unknown
+and counts every enable that is not a known 0 after reset. The stock OpenROAD flow takes it to a
+routed, filled layout at 305 MHz and times it at the slow and fast Liberty corners with a 5% derate.
+
 ## Planted faults
 
 | fault | patch | caught by |
 |---|---|---|
 | one column's drain straps joined to the opposite trunks | tests/faults/swapped_trunk.patch | LVS of pa_array |
 | every n-side NAND gated by lop instead of lon, in schematic and layout alike | tests/faults/nand_on_lop.patch | array_pout, the array's own output row |
+| both cascodes of the unit cell's schematic placed as sg13_lv_nmos, the drawn array unchanged | tests/faults/lv_cascode.patch | model_agreement_typ, the model against the extracted array at tt |
+| the decoder's input rank without its asynchronous reset | tests/faults/input_rank_no_reset.patch | logic_bench |
 
 ## Open items
 
 signoff/pending lists every row not met, with its figure and reason. On the drawn array these
 are the full-code output and drain efficiency at slow and 85 C, the thin-oxide row at the enables
 of the fast corner, the unit-cell amplitude spread at slow, and the carrier buffer's skew and duty
-under mismatch. Two crossed corners miss too, on the reduced circuit: AM-PM at ss with bcs
-passives, and drain efficiency with wcs passives at ff and at tt. The EVM model, the decoder's own
-bench and its OpenROAD flow are not built yet.
+under mismatch. The model's output prediction misses the 0.5 dB agreement at slow and fast, and its
+corner table, taken from the reduced circuit, differs from the whole circuit's sweep by more than
+0.1 dB and 1 deg at low codes. Two crossed corners miss too, on the reduced circuit: AM-PM at ss
+with bcs passives, and drain efficiency with wcs passives at ff and at tt.
 
 ## Changes from the 65 nm form
 

@@ -569,7 +569,14 @@ the hour, so:
   up to 0.23 dB, smoothly. Both rows keep more than 4.9 deg and 1.3 points of margin. The full
   bench keeps 5 ps, because its stress rows have less.
 - The planted fault is judged on the typical corner's copy of the agreement row, so it reruns the
-  model bench once, after every other check.
+  model bench once.
+
+`.ci/run` on a clean clone of 1c9208a passed, with pa_array in SIGNOFF PASS and polar_pa in
+SIGNOFF OPEN, but took 4057 s (68 minutes). polar_pa's checks ended 56 minutes in, and signoff then
+ran the two faults for another 631 s, most of it the model bench under the cascode fault, which was
+caught (model_agreement_typ 8.09 dB against 0.5 dB at tt). The cascode fault now runs only with
+`signoff run --release` and stands in the pending list with that result. The model bench also runs
+three parts at a time instead of six, so that it crowds the sweep's segments less at the start.
 
 ### Decoder bench and flow
 
