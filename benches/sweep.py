@@ -65,8 +65,9 @@ def deck(header, cells, design, changes, end, save="v(rf_out) v(lo_p) v(supply_p
 .option xtrtol=7
 
 * The step limit is 10 ps. Against 5 ps it took about a third fewer time points, moved the AM-PM
-* spread by -0.67 and -0.34 deg and back-off efficiency by -0.5 and +0.2 points at slow and fast,
-* and left every step rising and the back-off code unchanged.
+* spread by -0.67, -0.34 and -0.09 deg at slow, fast and tt, and left every step rising. Back-off
+* efficiency moved by -0.5 and +0.2 points at slow and fast, and at tt the code nearest 6 dB
+* back-off moved from 14 to 13, at 21.0% against 22.0%.
 
 {netlist.sources(CARRIER_HZ)}
 

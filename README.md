@@ -34,47 +34,52 @@ with the series resistance of its buses and trees from the drawing. carrier_buf,
 decoder's enable buffers, the transformer and the decoupling are schematics and SPICE. The
 decoder's RTL runs in Icarus inside ngspice. Supplies are fed through 1 nH and 0.1 ohm. The full
 bench runs reset, code 0, 62, 63, 32, 0, 63 and 0, and the sweep runs codes 0 to 63 through the
-decoder in three segments. Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and
-fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs each corner at -20 C and 85 C.
-A figure marked open is on the pending list.
+decoder in three segments. The model bench takes its corner table from the reduced circuit, its
+mismatch from one cell at 40 seeds and its agreement and skew from eight codes on the whole circuit.
+Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and fast (ff, 1.26 V, 85 C,
+passives bcs), and the full bench also runs each corner at -20 C and 85 C. A figure marked open is
+on the pending list. The datasheet gives every figure with its minimum, typical and maximum.
 
-| figure | limit | tt | slow | fast | bench |
+| figure | limit | tt | slow | fast | source, bench |
 |---|---|---|---|---|---|
-| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.92 / 14.02 (14.55 at 27 C) | 13.66 / 12.56 (open) | 15.56 / 14.75 | full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 41.4 / 32.4 | 37.3 / 28.4 (open) | 40.4 / 32.5 | full |
-| efficiency from every supply (%), -20 C / 85 C | | 15.9 / 13.0 | 15.5 / 12.2 | 15.5 / 12.8 | full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 194.5 | 149.9 | 232.6 | full |
-| pre-charge rail current at code 63 (mA), own temperature | | 4.9 | 0.0 | 7.3 | full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.66 / 2.42 | 2.43 / 2.14 | 2.96 / 2.67 | full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.265 / 1.224 | 1.174 / 1.158 | 1.278 / 1.270 | full |
-| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.318 / 1.301 | 1.270 / 1.225 | 1.347 / 1.344 (open) | full |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 1.89 / 2.93 | 2.83 / 2.03 | 2.25 / 2.31 | full |
-| rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 1.52 | 3.03 | 1.22 | sweep |
-| code nearest 6 dB back-off | | 14 | 18 | 13 | sweep |
-| drain efficiency at that code (%) | 18 | 22.0 | 20.8 | 19.3 | sweep |
-| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.92 | 3.93 (open) | 0.84 | unit_mismatch |
-| unit-cell phase sigma, 40 seeds (deg) | | 0.69 | 1.46 | 0.73 | unit_mismatch |
-| carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | carrier |
-| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.8 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
-| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.5 | powerup |
-| array alone at code 63 (dBm) | 10, project row | 14.77 | 14.09 | 14.84 | array |
-| 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.92 / 14.02 (14.55 at 27 C) | 13.66 / 12.56 (open) | 15.56 / 14.75 | extracted, full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 41.4 / 32.4 | 37.3 / 28.4 (open) | 40.4 / 32.5 | extracted, full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 194.5 | 149.9 | 232.6 | extracted, full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.66 / 2.42 | 2.43 / 2.14 | 2.96 / 2.67 | extracted, full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.265 / 1.224 | 1.174 / 1.158 | 1.278 / 1.270 | extracted, full |
+| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.318 / 1.301 | 1.270 / 1.225 | 1.347 / 1.344 (open) | extracted, full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 1.89 / 2.93 | 2.83 / 2.03 | 2.25 / 2.31 | extracted, full |
+| rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | extracted, sweep |
+| AM-PM, codes 32 to 63 (deg) | 8 | 1.43 | 2.36 | 0.88 | extracted, sweep |
+| drain efficiency at the code nearest 6 dB back-off (%) | 18 | 21.0 (code 13) | 20.3 (code 18) | 19.5 (code 13) | extracted, sweep |
+| 20 MHz 64-QAM EVM, 8 dB back-off (dB) | -28 | -40.1 | -40.7 | -40.1 | model, model |
+| model against the extracted array, eight codes (dB) | 0.5 | 0.50 | 0.77 (open) | 0.73 (open) | model and extracted, model |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.92 | 3.93 (open) | 0.84 | schematic cells, model |
+| carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | schematic, carrier |
+| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.8 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | schematic, carrier |
+| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.5 | extracted, powerup |
+| array alone at code 63 (dBm) | 10, project row | 14.77 | 14.09 | 14.84 | extracted, array |
+| decoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, logic |
+| decoder routing violations, worst slack at slow / fast (ns) | 0, 0 | 0, 0.467 / 0.192 | | | routed, flow |
 
-The figures come from one run of `.ci/run` on a clean clone of commit 63e2c3a on this machine,
-with an empty HOME. It passed: pa_array's configuration ended in SIGNOFF PASS (DRC, LVS,
-extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN, with every
-failing row on the pending list. The slow corner's own temperature is -20 C and the fast corner's
-85 C, so their own-temperature figures repeat one of the two temperature columns.
+The figures come from `.ci/run` on a clean clone of commit 46cd7b7 on this machine, with an empty
+HOME. It passed in 3275 s (55 minutes) on 8 cores: pa_array's configuration ended in SIGNOFF PASS
+(DRC, LVS, extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN,
+with every failing row on the pending list and its decoder fault caught. The run before it, on
+1c9208a, gave the same figures and also caught the schematic cascode fault (model_agreement_typ
+8.09 dB against 0.5 dB at tt), but took 4057 s, because signoff runs that fault's rerun of the model
+bench after every other check. That fault now runs only with `signoff run --release`, and it stands
+in the pending list with this result. The commits after 46cd7b7 change only documents, plots and
+comments.
 
-The run took 3250 s (54 minutes) of wall time on 8 cores. The two configurations run side by side,
-and signoff gets 12 job slots, so the sweep's nine segments start with the full bench's seven
-points. CPU time of each bench, read from the sweep's and the mismatch bench's own accounting and
-from the simulator processes for the others: the sweep 91, 90 and 94 minutes at tt, slow and fast
-(three segments of about 30), each full-bench point 11 to 13 minutes (seven points), the power-up
-run about 10, the mismatch bench 5.6, 5.7 and 6.1, and the array's own bench about 2 a corner.
-The carrier bench's 60 samples take a few seconds each. In pa_array's configuration DRC took
-300 s, LVS 208 s and extraction 182 s of wall time. The sweep is two thirds of the total.
+CPU time of each bench in the run on 46cd7b7, from the benches' own accounting (sweep, model, flow,
+logic) and from the simulator processes for the others: the sweep 70, 62 and 73 minutes at tt,
+slow and fast (three segments each), the model bench 22, 21 and 22 (about 11 for the eight codes
+on the whole circuit, 5 for the table and 6 for the mismatch seeds), each full-bench point 11 to 13
+minutes (seven points), the power-up run about 10, the array's own bench about 2 a corner, the flow
+2.8, and the logic bench 2 seconds. The carrier bench's 60 samples take a few seconds each. In
+pa_array's configuration DRC took 212 s, LVS 99 s and extraction 97 s of wall time. The two
+configurations run side by side with 12 job slots.
 
 ## Ports
 

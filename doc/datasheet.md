@@ -71,35 +71,46 @@ lines high, so no pre-charge PMOS can feed the drains from vdd at power-up.
 
 ## Figures
 
-Each figure is the worst over the runs named, with the drawn array extracted. The tt column is at
-27 C unless two temperatures are given. Where two efficiencies are given, the first is drain
-efficiency as the specification defines it (output over the drain supply's power) and the second
-counts every supply, the pre-charge rail's charge, which returns to the drains every cycle, among
-them. The figures come from the CI run that the README names.
+Typical is tt at 27 C. Minimum and maximum are taken over the three corners (tt, slow and fast of
+the operating conditions), and for the full bench over both temperature ends of each corner too. The
+source column says what was simulated: the drawn array extracted (in the whole circuit with the
+decoder, carrier buffer, bias and transformer, or alone), the schematic cells, or the model, and
+which bench made the figure. Every figure comes from the run of `.ci/run` on a clean clone of commit
+46cd7b7 that the README names (the run on 1c9208a gave the same figures). Where two efficiencies are
+given, the first is drain efficiency as the specification defines it (output over the drain supply's
+power), and the second counts every supply, the pre-charge rail's charge among them, which returns
+to the drains every cycle.
 
-| figure | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.92 / 14.02 (14.55 at 27 C) | 13.66 / 12.56 (open) | 15.56 / 14.75 | full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 41.4 / 32.4 | 37.3 / 28.4 (open) | 40.4 / 32.5 | full |
-| efficiency from every supply (%), -20 C / 85 C | | 15.9 / 13.0 | 15.5 / 12.2 | 15.5 / 12.8 | full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 194.5 | 149.9 | 232.6 | full |
-| pre-charge rail current at code 63 (mA), own temperature | | 4.9 | 0.0 | 7.3 | full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.66 / 2.42 | 2.43 / 2.14 | 2.96 / 2.67 | full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.265 / 1.224 | 1.174 / 1.158 | 1.278 / 1.270 | full |
-| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.318 / 1.301 | 1.270 / 1.225 | 1.347 / 1.344 (open) | full |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 1.89 / 2.93 | 2.83 / 2.03 | 2.25 / 2.31 | full |
-| rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 1.52 | 3.03 | 1.22 | sweep |
-| code nearest 6 dB back-off | | 14 | 18 | 13 | sweep |
-| drain efficiency at that code (%) | 18 | 22.0 | 20.8 | 19.3 | sweep |
-| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.92 | 3.93 (open) | 0.84 | unit_mismatch |
-| unit-cell phase sigma, 40 seeds (deg) | | 0.69 | 1.46 | 0.73 | unit_mismatch |
-| carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | carrier |
-| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.8 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | carrier |
-| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.5 | powerup |
-| array alone at code 63 (dBm) | 10, project row | 14.77 | 14.09 | 14.84 | array |
-| 20 MHz 64-QAM EVM (dB) | -28 | not built | not built | not built | model |
-
+| figure | condition | min | typ | max | limit | source, bench |
+|---|---|---|---|---|---|---|
+| output (dBm) | code 63 | 12.56 (slow, 85 C, open) | 14.55 | 15.56 (fast, -20 C) | 13, and 14 at tt | extracted, full |
+| drain efficiency (%) | code 63 | 28.4 (slow, 85 C, open) | 37.1 | 41.4 (tt, -20 C) | 30 | extracted, full |
+| efficiency from every supply (%) | code 63 | 12.2 | 14.6 | 15.9 | | extracted, full |
+| total DC power (mW) | code 63 | 148.1 (slow, 85 C) | 194.5 | 232.6 (fast, 85 C) | 200 at tt | extracted, full |
+| pre-charge rail current (mA) | code 63 | 0.0 (slow) | 4.9 | 7.3 (fast) | | extracted, full |
+| cascode drain-source peak (V) | reset, 0, 62, 63, 32, 0, 63, 0 | 2.14 | 2.57 | 2.96 (fast, -20 C) | 3.6 | extracted, full |
+| switch terminal peak (V) | same sequence | 1.158 | 1.248 | 1.278 (fast, -20 C) | 1.32 | extracted, full |
+| any thin-oxide device (V) | same sequence | 1.225 | 1.311 | 1.347 (fast, -20 C, open) | 1.32, project row | extracted, full |
+| phase step, code 63 to 32 (deg) | half a clock after the step | 1.89 | 2.27 | 2.93 (tt, 85 C) | 8, project row | extracted, full |
+| rising code steps | codes 0 to 63 through the decoder | 63 | 63 | 63 | 63 | extracted, sweep |
+| AM-PM (deg) | codes 32 to 63 | 0.88 (fast) | 1.43 | 2.36 (slow) | 8 | extracted, sweep |
+| code nearest 6 dB back-off | | 13 | 13 | 18 (slow) | | extracted, sweep |
+| drain efficiency at that code (%) | | 19.5 (fast) | 21.0 | 21.0 | 18 | extracted, sweep |
+| 20 MHz 64-QAM EVM (dB) | average output 8 dB under code 63, worst of 8 mismatch draws | -40.7 (slow) | -40.1 | -40.1 (fast) | -28 | model, model |
+| average output at that EVM (dBm) | | 3.6 (slow) | 6.2 | 6.5 (fast) | | model, model |
+| EVM of the lookup alone (dB) | no mismatch, skew or noise | -41.9 (slow) | -40.5 | -40.4 (fast) | | model, model |
+| model against the extracted array (dB) | largest of codes 4 to 63 | 0.50 (tt) | 0.50 | 0.77 (slow, open) | 0.5 | model and extracted, model |
+| amplitude skew after the 3.58 ns alignment (ps) | code 0 to 63 | -41 (fast) | -31 | -16 (slow) | | extracted, model |
+| unit-cell amplitude sigma (%) | 40 seeds, code 32 | 0.84 (fast) | 0.92 | 3.93 (slow, open) | 1, project row | schematic cells, model |
+| unit-cell phase sigma (deg) | 40 seeds, code 32 | 0.69 | 0.69 | 1.46 (slow) | | schematic cells, model |
+| carrier p/n skew (ps) | worst of 20 mismatch samples | 3.09 (fast, open) | 4.15 (open) | 5.96 (slow, open) | 3, project row | schematic carrier_buf with drawn loads, carrier |
+| carrier duty (%) | 20 mismatch samples | 31.8 (slow, open) | 46.8 to 52.8 (open) | 65.5 (slow, open) | 48 to 52, project row | schematic carrier_buf with drawn loads, carrier |
+| vdd_pa lift with vdd first (mV) | code 63 out of reset, fast only | | | 6.5 | 20, project row | extracted, powerup |
+| array alone (dBm) | code 63 | 14.09 (slow) | 14.77 | 14.84 (fast) | 10, project row | extracted, array |
+| decoder testbench failures | every ordered code pair, 4,000 random cycles, 96 resets | | 0 | | 0 | RTL in Icarus, logic |
+| outputs unknown after reset | from unknown inputs | | 0 | | 0 | RTL in Icarus, logic |
+| routing violations | stock OpenROAD flow | | 0 | | 0 | routed decoder, flow |
+| worst setup or hold slack (ns) | 305 MHz, 5% derate | 0.192 (fast, hold) | | 0.467 (slow, hold) | 0 | routed decoder, flow |
 
 ## Output network
 
@@ -169,18 +180,29 @@ the other corners, so its edge pairing most likely slipped by a period, as it on
 corner before; taken as 519 ps it gives 3.64 ns. We publish one value, 3.58 ns after the rising clk
 edge that samples the code, which leaves at most 0.06 ns of skew at any corner. The sg13g2_buf_8
 enable buffers took about 200 ps off the envelope delay of the earlier sg13g2_buf_1, and most of
-the spread between corners with it. The EVM model must apply that skew.
+the spread between corners with it. The model bench times both paths again in its own run and
+applies what is left after 3.58 ns to the EVM: -31, -16 and -41 ps at tt, slow and fast (the
+amplitude early), which costs nothing visible in the EVM.
 
 ## Plots
 
-The drains are from the full bench at tt on the extracted array, in the last half of the
-code-63 window. The transfer curves are from the sweep bench at each corner, one point a code, with
-the phase taken against code 63. Both are drawn by `make plots` (tools/plots.py) from the CI run
-that the README names.
+All plots except the switch-gate edges and the layout are drawn by `make plots` (tools/plots.py)
+from the CI run on 46cd7b7. Output and drain efficiency against code, and the transfer curves, come
+from the sweep bench at each corner on the extracted array, one point a code, with the phase taken
+against code 63. The drains are from the full bench at tt, in the last half of the code-63 window.
+The EVM curves are the model's at each corner, with the worst mismatch draw, over 6 to 12 dB of
+back-off from full-code output.
+
+![Output and drain efficiency against code](efficiency.png)
+
+![AM-AM and AM-PM](am_am_pm.png)
+
+![EVM against average output power](evm.png)
 
 ![Drains at code 63](drain_full_code.png)
 
-![AM-AM and AM-PM](am_am_pm.png)
+Below 8 dB of back-off the EVM is set by clipping of the OFDM peaks at code 63. Above it, the
+steps at low codes set it, and it rises slowly as the signal moves down into them.
 
 With up to 62 disabled cells loading lop and lon, the enabled cells' switch gates are slowest at low
 codes. At the slow corner and 85 C, on the reduced circuit (schematic cells with the drawn wire
@@ -247,7 +269,7 @@ routed, filled layout at 305 MHz and times it at the slow and fast Liberty corne
 |---|---|---|
 | one column's drain straps joined to the opposite trunks | tests/faults/swapped_trunk.patch | LVS of pa_array |
 | every n-side NAND gated by lop instead of lon, in schematic and layout alike | tests/faults/nand_on_lop.patch | array_pout, the array's own output row |
-| both cascodes of the unit cell's schematic placed as sg13_lv_nmos, the drawn array unchanged | tests/faults/lv_cascode.patch | model_agreement_typ, the model against the extracted array at tt |
+| both cascodes of the unit cell's schematic placed as sg13_lv_nmos, the drawn array unchanged | tests/faults/lv_cascode.patch | model_agreement_typ, the model against the extracted array at tt (8.09 dB against 0.5 dB in the CI run on 1c9208a); it runs only with `signoff run --release` and stands in the pending list |
 | the decoder's input rank without its asynchronous reset | tests/faults/input_rank_no_reset.patch | logic_bench |
 
 ## Open items

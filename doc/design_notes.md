@@ -483,7 +483,7 @@ operating point for 1.5 clocks), one unit cell apart at 40 mismatch seeds, and c
 comes from polar_pa/evm.py with the table, the worst of eight mismatch draws, the skew left after the
 published alignment and the carrier-path noise. The figures below are from `signoff sim
 signoff/polar_pa.toml model` at each corner on the circuit of this round, unless a line says
-scratch.
+scratch. The CI run on 1c9208a gave the same figures, at 21.4, 21.3 and 23.5 CPU minutes.
 
 | corner | EVM (dB) | lookup alone | R_u (ohm) | I_lim (mA) | drain C (pF) | load (ohm, deg) | network efficiency | skew (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -562,12 +562,14 @@ the hour, so:
 - The eight-code run and the sweep use a 10 ps step limit. On the eight codes at tt it cut the
   time from 986 to 647 s and moved output by at most 0.08 dB against 5 ps (20 ps took 729 s;
   reltol 1e-3 took 933 s and changed nothing, because 73% of the steps sat at the limit). On the
-  sweep (scratch, slow and fast, all three segments) it cut the time points of a segment from
-  20,202 to 12,293, left every step rising and the back-off code unchanged, and moved the AM-PM
-  spread from 3.03 to 2.36 deg at slow and 1.22 to 0.88 deg at fast, and back-off efficiency from
-  20.8 to 20.3% and 19.3 to 19.5%. Per code the phase moved by up to 2.1 deg and the amplitude by
-  up to 0.23 dB, smoothly. Both rows keep more than 4.9 deg and 1.3 points of margin. The full
-  bench keeps 5 ps, because its stress rows have less.
+  sweep (scratch at slow and fast, then the CI run at every corner) it cut the time points of a
+  segment from 20,202 to 12,293 and left every step rising. The AM-PM spread moved from 3.03 to
+  2.36 deg at slow, 1.22 to 0.88 deg at fast and 1.52 to 1.43 deg at tt. Back-off efficiency moved
+  from 20.8 to 20.3% at slow and 19.3 to 19.5% at fast, and at tt the code nearest 6 dB back-off
+  moved from 14 to 13, at 21.0% against 22.0%. Per code the phase moved by up to 2.1 deg and the
+  amplitude by up to 0.23 dB, smoothly. Both rows keep more than 5.6 deg and 1.5 points of margin.
+  The full bench keeps 5 ps, because its stress rows have less. The sweep's CPU time fell from 91,
+  90 and 94 minutes to 75, 65 and 78.
 - The planted fault is judged on the typical corner's copy of the agreement row, so it reruns the
   model bench once.
 
@@ -577,6 +579,7 @@ ran the two faults for another 631 s, most of it the model bench under the casco
 caught (model_agreement_typ 8.09 dB against 0.5 dB at tt). The cascode fault now runs only with
 `signoff run --release` and stands in the pending list with that result. The model bench also runs
 three parts at a time instead of six, so that it crowds the sweep's segments less at the start.
+`.ci/run` on a clean clone of 46cd7b7 then passed in 3275 s (55 minutes) with the same figures.
 
 ### Decoder bench and flow
 
@@ -598,10 +601,15 @@ getAllMarkers of a marker category, so the marker count uses getMarkerCount.
 
 ## Open
 
-The output and efficiency at slow and 85 C, back-off efficiency at fast, the thin-oxide peak at the
-enables, the unit cell's amplitude spread at slow and the carrier buffer's skew and duty under
-mismatch stay open, each in signoff/pending with its best figure and its attempts above. Most of
-them come back to the drawn array. Its carrier tree (12.7 ohm and 1.5 pF a line) slows every edge
+The output and efficiency at slow and 85 C, the thin-oxide peak at the enables, the unit cell's
+amplitude spread at slow and the carrier buffer's skew and duty under mismatch stay open, each in
+signoff/pending with its best figure and its attempts above. Most of them come back to the drawn array. Its carrier tree (12.7 ohm and 1.5 pF a line) slows every edge
 at the cells, its drain straps put 2.1 pF on each bus, and its enable lines couple about 60 fF to
 their neighbours. At ss and -20 C the NAND output completes least of each edge, so each cell's
 contribution follows its own NAND, and a faster tree is the first thing to try.
+
+The model's prediction misses the 0.5 dB agreement at slow and fast, and its corner table, from the
+reduced circuit, misses the 0.1 dB and 1 deg that it should hold against the sweep at low codes.
+Both are in the pending list with the attempts above. The next step for both is the same: find
+what gives the eight-code run its memory of earlier codes, and give the reduced circuit the drawn
+array's own unit cell.
