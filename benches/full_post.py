@@ -47,40 +47,16 @@ def timing(time, vectors):
     ampm = abs(measure.phase_difference(phase_against_carrier(time, vectors, HALF_WINDOW),
                                         phase_against_carrier(time, vectors, FULL_HALF_WINDOW)))
 
-    # envelope: clk edge that loads code 62 into the enables, to half of the code-62 amplitude
+    # envelope from the clk edge that loads code 62 into the enables, carrier at code 63
     output = raw.vector(vectors, "v(rf_out)")
     half = raw.vector(vectors, "v(supply)")[0] / 2
-    edge = STEP_62_EDGE * CLOCK_S
-    clock = measure.crossings(time, raw.vector(vectors, "v(clk)"), half, True, edge - CLOCK_S / 4, edge + CLOCK_S / 4)
-    if len(clock) != 1:
-        raise measure.MeasureError(f"found {len(clock)} rising clk edges near {edge:.4g} s")
     start, stop = (clocks * CLOCK_S for clocks in CODE_62_WINDOW)
-    settled, _ = measure.fundamental(time, output, CARRIER_HZ, start, round((stop - start) * CARRIER_HZ))
-    envelope = measure.settling_time(time, output, CARRIER_HZ, clock[0], stop, settled / 2) - clock[0]
-
-    # carrier: lo_p to lop from the first edge after the carrier starts, which no earlier edge can
-    # alias; lop to the switch gate edge by edge at code 63; the gate to rf_out by phase, less the
-    # inversion of the switch
-    carrier_in = raw.vector(vectors, "v(lo_p)")
-    buffered = raw.vector(vectors, "v(xpa.lop)")
-    first_in = measure.crossings(time, carrier_in, half, True, 0.0, 1 / CARRIER_HZ)
-    first_out = measure.crossings(time, buffered, half, True, 0.0, 3 / CARRIER_HZ)
-    if not first_in or not first_out:
-        raise measure.MeasureError("no first carrier edge at lo_p or lop")
-    buffer = first_out[0] - first_in[0]
+    envelope = measure.envelope_delay(time, raw.vector(vectors, "v(clk)"), output, CARRIER_HZ, half,
+                                      STEP_62_EDGE * CLOCK_S, CLOCK_S, start, stop)
     start, stop = (clocks * CLOCK_S for clocks in FULL_WINDOW)
-    buffered_edges = measure.crossings(time, buffered, half, True, start, stop - 1 / CARRIER_HZ)
-    gate = raw.vector(vectors, f"v({array.inner(PROBE, 'gatep')})")
-    gate_edges = measure.crossings(time, gate, half, True, start, stop)
-    lags = [min(moment for moment in gate_edges if moment > edge) - edge for edge in buffered_edges
-            if any(moment > edge for moment in gate_edges)]
-    if not lags:
-        raise measure.MeasureError("no switch gate edges follow lop at code 63")
-    cycles = round((stop - start) * CARRIER_HZ)
-    _, gate_phase = measure.fundamental(time, gate, CARRIER_HZ, start, cycles)
-    _, output_phase = measure.fundamental(time, output, CARRIER_HZ, start, cycles)
-    network = measure.delay_from_phase(measure.phase_difference(output_phase, gate_phase + 180.0), CARRIER_HZ)
-    carrier = buffer + sum(lags) / len(lags) + network
+    carrier = measure.carrier_delay(time, raw.vector(vectors, "v(lo_p)"), raw.vector(vectors, "v(xpa.lop)"),
+                                    raw.vector(vectors, f"v({array.inner(PROBE, 'gatep')})"), output, CARRIER_HZ,
+                                    half, start, stop)
     return {
         "ampm_32_63_deg": ampm,
         "envelope_delay_ps": 1e12 * envelope,

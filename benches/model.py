@@ -7,7 +7,6 @@ import csv
 import math
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,10 +32,6 @@ INPUT_EDGE_S = 25e-12  # lo_p's 0 to vdd edge in the benches
 MISMATCH_DRAWS = 8
 BACKOFFS_DB = (6, 7, 8, 9, 10, 11, 12)
 PROBE = "xpa.xarray.xr0c0_gatep"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # eight codes on the whole circuit through the decoder
@@ -69,36 +64,15 @@ def agreement_figures(vectors, vdd):
         amplitude, _ = measure.fundamental(time, output, CARRIER_HZ, start, sweep.SETTLED_CYCLES)
         powers[code] = measure.power_dbm(amplitude)
 
-    # envelope: the clk edge that loads the first enables, to half of full-code amplitude, as the full
-    # bench times the published alignment
+    # envelope after the 0 to 63 step, as the full bench times the published alignment, and carrier
+    # at code 63
     half = vdd / 2
-    edge = 2 * CLOCK_S
-    clock = measure.crossings(time, raw.vector(vectors, "v(clk)"), half, True, edge - CLOCK_S / 4, edge + CLOCK_S / 4)
-    if len(clock) != 1:
-        raise measure.MeasureError(f"found {len(clock)} rising clk edges near {edge:.4g} s")
-    settled, _ = measure.fundamental(time, output, CARRIER_HZ, windows[0], sweep.SETTLED_CYCLES)
-    stop = windows[0] + sweep.SETTLED_CYCLES / CARRIER_HZ
-    envelope = measure.settling_time(time, output, CARRIER_HZ, clock[0], stop, settled / 2) - clock[0]
-
-    # carrier: lo_p to lop from the first edge, lop to the switch gate edge by edge, the gate to rf_out by phase
-    carrier_in, buffered = raw.vector(vectors, "v(lo_p)"), raw.vector(vectors, "v(xpa.lop)")
-    first_in = measure.crossings(time, carrier_in, half, True, 0.0, 1 / CARRIER_HZ)
-    first_out = measure.crossings(time, buffered, half, True, 0.0, 3 / CARRIER_HZ)
-    if not first_in or not first_out:
-        raise measure.MeasureError("no first carrier edge at lo_p or lop")
     start = windows[AGREEMENT_CODES.index(CODES)]
     stop = start + sweep.SETTLED_CYCLES / CARRIER_HZ
-    gate = raw.vector(vectors, f"v({PROBE})")
-    gate_edges = measure.crossings(time, gate, half, True, start, stop)
-    lags = [min(moment for moment in gate_edges if moment > edge) - edge
-            for edge in measure.crossings(time, buffered, half, True, start, stop - 1 / CARRIER_HZ)
-            if any(moment > edge for moment in gate_edges)]
-    if not lags:
-        raise measure.MeasureError("no switch gate edges follow lop at code 63")
-    _, gate_phase = measure.fundamental(time, gate, CARRIER_HZ, start, sweep.SETTLED_CYCLES)
-    _, output_phase = measure.fundamental(time, output, CARRIER_HZ, start, sweep.SETTLED_CYCLES)
-    network = measure.delay_from_phase(measure.phase_difference(output_phase, gate_phase + 180.0), CARRIER_HZ)
-    carrier = first_out[0] - first_in[0] + sum(lags) / len(lags) + network
+    envelope = measure.envelope_delay(time, raw.vector(vectors, "v(clk)"), output, CARRIER_HZ, half, 2 * CLOCK_S,
+                                      CLOCK_S, start, stop)
+    carrier = measure.carrier_delay(time, raw.vector(vectors, "v(lo_p)"), raw.vector(vectors, "v(xpa.lop)"),
+                                    raw.vector(vectors, f"v({PROBE})"), output, CARRIER_HZ, half, start, stop)
     return powers, CLOCK_S + envelope - carrier - ALIGNMENT_S
 
 
@@ -111,15 +85,8 @@ def run_agreement(folder, header, cells, vdd):
 
 def table_point(folder, header, cells, code):
     """Amplitude at rf_out and phase against lo_p of one code, from the operating point on."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "reduced.sp").write_text(reduced.deck(header, cells, code, stop_clocks=TABLE_STOP_CLOCKS, step_clocks=0))
-    with open(folder / "reduced.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "reduced.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "reduced.log").read_text(errors="replace").lower()
-    failed = [word for word in mismatch.FAILURES if word in text]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"code {code}: ngspice failed in {folder} (exit {done.returncode}, {', '.join(failed)})")
-    found = reduced.figures(raw.read(folder / "reduced.raw"), TABLE_STOP_CLOCKS)
+    blocks.run(folder, "reduced", reduced.deck(header, cells, code, stop_clocks=TABLE_STOP_CLOCKS, step_clocks=0))
+    found = reduced.figures(raw.read(Path(folder) / "reduced.raw"), TABLE_STOP_CLOCKS)
     return found["amplitude_v"], found["phase_deg"]
 
 
@@ -160,8 +127,7 @@ def main():
             table = {code: job.result() for code, job in points.items()}
             seeds = unit.result()
             measured, skew = agreement.result()
-        except (blocks.SimulationError, mismatch.SimulationError, BenchError, RuntimeError, OSError, raw.RawError,
-                measure.MeasureError) as error:
+        except (RuntimeError, OSError, raw.RawError, measure.MeasureError) as error:
             for job in (agreement, unit, *points.values()):
                 job.cancel()
             print(f"model: {error}", file=sys.stderr)

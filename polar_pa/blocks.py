@@ -8,8 +8,7 @@ from pathlib import Path
 from polar_pa import netlist
 
 CARRIER_HZ = 2.44e9
-ENABLES = " ".join(f"en{bit}" for bit in range(1, 64))
-FAILURES = ("simulation interrupted", "timestep too small", "error:", "fatal", "no such vector")
+FAILURES = ("simulation interrupted", "timestep too small", "doanalyses", "error:", "fatal", "no such vector")
 
 
 class SimulationError(RuntimeError):
@@ -138,8 +137,8 @@ def figures(name, log):
     return values
 
 
-def simulate(folder, name, text):
-    """Run one deck in folder and return the numbers of its 'figures' line."""
+def run(folder, name, text):
+    """Run the deck text as NAME.sp in folder and return its log, or SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
@@ -149,7 +148,12 @@ def simulate(folder, name, text):
     failed = [word for word in FAILURES if word in log.lower()]
     if done.returncode != 0 or failed:
         raise SimulationError(f"{name}: ngspice failed in {folder} (exit {done.returncode}, {', '.join(failed)})")
-    return figures(name, log)
+    return log
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder and return the numbers of its 'figures' line."""
+    return figures(name, run(folder, name, text))
 
 
 def cell(folder, header, cells, vdd):

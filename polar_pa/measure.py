@@ -140,3 +140,34 @@ def delay_from_phase(phase_deg, frequency):
     """A lag in (-360, 0] degrees as a positive delay within one period."""
     lag = (-phase_deg) % 360.0
     return lag / 360.0 / frequency
+
+
+def envelope_delay(time, clock, output, frequency, level, edge, period, start, stop):
+    """From the rising clock edge near edge (within a quarter period) to half of the output's settled
+    amplitude over start to stop."""
+    found = crossings(time, clock, level, True, edge - period / 4, edge + period / 4)
+    if len(found) != 1:
+        raise MeasureError(f"found {len(found)} rising clock edges near {edge:.4g} s")
+    settled, _ = fundamental(time, output, frequency, start, round((stop - start) * frequency))
+    return settling_time(time, output, frequency, found[0], stop, settled / 2) - found[0]
+
+
+def carrier_delay(time, carrier, buffered, gate, output, frequency, level, start, stop):
+    """Carrier input to output: input to buffer from the first edge after the carrier starts, which no
+    earlier edge can alias; buffer to switch gate edge by edge over start to stop; the gate to the
+    output by phase, less the inversion of the switch."""
+    first_in = crossings(time, carrier, level, True, 0.0, 1 / frequency)
+    first_out = crossings(time, buffered, level, True, 0.0, 3 / frequency)
+    if not first_in or not first_out:
+        raise MeasureError("no first carrier edge at the input or the buffer")
+    gate_edges = crossings(time, gate, level, True, start, stop)
+    lags = [min(moment for moment in gate_edges if moment > edge) - edge
+            for edge in crossings(time, buffered, level, True, start, stop - 1 / frequency)
+            if any(moment > edge for moment in gate_edges)]
+    if not lags:
+        raise MeasureError("no switch gate edges follow the buffered carrier")
+    cycles = round((stop - start) * frequency)
+    _, gate_phase = fundamental(time, gate, frequency, start, cycles)
+    _, output_phase = fundamental(time, output, frequency, start, cycles)
+    network = delay_from_phase(phase_difference(output_phase, gate_phase + 180.0), frequency)
+    return first_out[0] - first_in[0] + sum(lags) / len(lags) + network

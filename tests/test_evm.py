@@ -152,36 +152,19 @@ def test_fine_table_floor_is_far_below_the_limit():
 
 
 @pytest.mark.parametrize("error", (0.05, 0.1))
-def test_alternating_phase_error(error):
+@pytest.mark.parametrize("kind", ("phase", "amplitude"))
+def test_alternating_table_error(kind, error):
     amplitude, phase = linear_table(4096)
     sign = (-1.0) ** np.arange(amplitude.size)
-    figure = evm.evm_db(
-        amplitude,
-        phase,
-        14.0,
-        actual_amplitude=amplitude,
-        actual_phase_deg=phase + math.degrees(error) * sign,
-        symbols=60,
-        clipping_reference=False,
-    )
+    if kind == "phase":
+        actual = dict(actual_amplitude=amplitude, actual_phase_deg=phase + math.degrees(error) * sign)
+        expected = math.tan(error) ** 2
+    else:
+        actual = dict(actual_amplitude=amplitude * (1 + error * sign), actual_phase_deg=phase)
+        expected = error**2
+    figure = evm.evm_db(amplitude, phase, 14.0, symbols=60, clipping_reference=False, **actual)
     # The sign flips from one code to the next, so the error is white over the 305 MHz clock.
-    assert figure == pytest.approx(db(math.tan(error) ** 2 * WHITE_SHARE), abs=0.5)
-
-
-@pytest.mark.parametrize("error", (0.05, 0.1))
-def test_alternating_amplitude_error(error):
-    amplitude, phase = linear_table(4096)
-    sign = (-1.0) ** np.arange(amplitude.size)
-    figure = evm.evm_db(
-        amplitude,
-        phase,
-        14.0,
-        actual_amplitude=amplitude * (1 + error * sign),
-        actual_phase_deg=phase,
-        symbols=60,
-        clipping_reference=False,
-    )
-    assert figure == pytest.approx(db(error**2 * WHITE_SHARE), abs=0.5)
+    assert figure == pytest.approx(db(expected * WHITE_SHARE), abs=0.5)
 
 
 def test_lookup_removes_the_nominal_phase():

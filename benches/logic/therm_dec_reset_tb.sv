@@ -50,6 +50,15 @@ module therm_dec_reset_tb;
     #1 check(where, expected);
   endtask
 
+  // Release with a known code: the enables stay low for the first edge and follow on the second
+  task automatic release_with(int value);
+    code = value;
+    #2 rst_n = 1'b1;
+    #1 check("reset released", '0);
+    clock_cycle("first edge after release", '0);
+    clock_cycle("second edge after release", thermometer(value));
+  endtask
+
   function automatic logic [63:1] thermometer(int value);
     logic [63:1] word = '0;
     for (int position = 1; position <= value; position++) word[position] = 1'b1;
@@ -76,12 +85,8 @@ module therm_dec_reset_tb;
     #1 check("clk from x to 0", '0);
     repeat (4) clock_cycle("reset held, code unknown", '0);
 
-    // Release with a known code, two edges to reach the outputs
-    code = 6'd37;
-    #2 rst_n = 1'b1;
-    #1 check("reset released", '0);
-    clock_cycle("first edge after release", '0);
-    clock_cycle("second edge after release", thermometer(37));
+    // Release with a known code
+    release_with(37);
     code = 6'd5;
     clock_cycle("running", thermometer(37));
     clock_cycle("running", thermometer(5));
@@ -97,11 +102,7 @@ module therm_dec_reset_tb;
     #2 rst_n = 1'b0;
     #1 check("reset asserted from unknown state", '0);
     repeat (2) clock_cycle("reset held, code unknown", '0);
-    code = 6'd63;
-    #2 rst_n = 1'b1;
-    #1 check("reset released", '0);
-    clock_cycle("first edge after release", '0);
-    clock_cycle("second edge after release", thermometer(63));
+    release_with(63);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
