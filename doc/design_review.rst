@@ -70,8 +70,9 @@ First review
      - Segments and codes run side by side, and circuit faults aim at short rows.
      - CI wall time in the README. The two array faults aim at the array's own row
        (array_pout, about 2 CPU minutes a corner). The model's fault is judged on the typical
-       corner's copy of model_agreement, so it reruns the model bench (about 21 CPU minutes)
-       once, and the sweep and the model's eight codes run at a 10 ps step limit.
+       corner's copy of model_agreement and runs only with ``signoff run --release``, because its
+       rerun of the model bench after every other check took CI to 68 minutes; it is in the
+       pending list. The sweep and the model's eight codes run at a 10 ps step limit.
    * - 8
      - Sweep cost over the default run limit.
      - medium

@@ -62,24 +62,26 @@ on the pending list. The datasheet gives every figure with its minimum, typical 
 | decoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, logic |
 | decoder routing violations, worst slack at slow / fast (ns) | 0, 0 | 0, 0.467 / 0.192 | | | routed, flow |
 
-The figures come from `.ci/run` on a clean clone of commit 46cd7b7 on this machine, with an empty
-HOME. It passed in 3275 s (55 minutes) on 8 cores: pa_array's configuration ended in SIGNOFF PASS
-(DRC, LVS, extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN,
-with every failing row on the pending list and its decoder fault caught. The run before it, on
-1c9208a, gave the same figures and also caught the schematic cascode fault (model_agreement_typ
-8.09 dB against 0.5 dB at tt), but took 4057 s, because signoff runs that fault's rerun of the model
-bench after every other check. That fault now runs only with `signoff run --release`, and it stands
-in the pending list with this result. The commits after 46cd7b7 change only documents, plots and
-comments.
+The figures come from `.ci/run` on a clean clone of commit 4a986f5 on this machine, with an empty
+HOME. It passed in 3579 s (60 minutes, 21 s under the hour) on 8 cores: pa_array's configuration
+ended in SIGNOFF PASS (DRC, LVS, extraction, its output row and both planted faults), and
+polar_pa's in SIGNOFF OPEN, with every failing row on the pending list and its decoder fault
+caught. The run on 46cd7b7, with the same simulations before a refactor of the delay measurements,
+gave the same figures in 3275 s, so the same work took 5 minutes longer from one run to the next
+and CI has no margin left under the hour. That is on the pending list. The run on 1c9208a also gave
+the same figures and caught the schematic cascode fault (model_agreement_typ 8.09 dB against
+0.5 dB at tt), but took 4057 s, because signoff runs that fault's rerun of the model bench after
+every other check. That fault now runs only with `signoff run --release`, and it stands in the
+pending list with this result. The commits after 4a986f5 change only documents.
 
-CPU time of each bench in the run on 46cd7b7, from the benches' own accounting (sweep, model, flow,
-logic) and from the simulator processes for the others: the sweep 70, 62 and 73 minutes at tt,
-slow and fast (three segments each), the model bench 22, 21 and 22 (about 11 for the eight codes
-on the whole circuit, 5 for the table and 6 for the mismatch seeds), each full-bench point 11 to 13
-minutes (seven points), the power-up run about 10, the array's own bench about 2 a corner, the flow
-2.8, and the logic bench 2 seconds. The carrier bench's 60 samples take a few seconds each. In
-pa_array's configuration DRC took 212 s, LVS 99 s and extraction 97 s of wall time. The two
-configurations run side by side with 12 job slots.
+CPU time of each bench in the run on 4a986f5, from the benches' own accounting (sweep, model,
+flow, logic) and from the simulator processes for the others: the sweep 78, 69 and 80 minutes at
+tt, slow and fast (three segments each), the model bench 22, 22 and 26 (about 11 for the eight
+codes on the whole circuit, 5 for the table and 6 for the mismatch seeds), each full-bench point 11
+to 13 minutes (seven points), the power-up run about 10, the array's own bench about 2 a corner,
+the flow about 3, and the logic bench 2 seconds. The carrier bench's 60 samples take a few seconds
+each. In pa_array's configuration DRC took 195 s, LVS 102 s and extraction 78 s of wall time. The
+two configurations run side by side with 12 job slots.
 
 ## Ports
 

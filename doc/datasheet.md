@@ -187,7 +187,7 @@ amplitude early), which costs nothing visible in the EVM.
 ## Plots
 
 All plots except the switch-gate edges and the layout are drawn by `make plots` (tools/plots.py)
-from the CI run on 46cd7b7. Output and drain efficiency against code, and the transfer curves, come
+from the CI run on 46cd7b7, whose figures the run on 4a986f5 repeated. Output and drain efficiency against code, and the transfer curves, come
 from the sweep bench at each corner on the extracted array, one point a code, with the phase taken
 against code 63. The drains are from the full bench at tt, in the last half of the code-63 window.
 The EVM curves are the model's at each corner, with the worst mismatch draw, over 6 to 12 dB of

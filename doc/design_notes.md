@@ -518,6 +518,12 @@ about 3 and 1 ns, so they are not it. The bench runs the codes falling, because 
 it saves the lead-in clock. model_agreement stays open at 0.77 dB. A typical-corner copy of the row
 (0.495 dB) is what the planted cascode fault is judged on.
 
+The first cut of the bench timed the envelope on the step from code 0 to 4 at the start of a
+rising sequence and read the amplitude 190 ps late at tt, against 30 ps early from the full bench.
+A small step in the current-limited range reaches half its amplitude later than the 0 to 62 step
+that the published alignment was timed on, so the falling sequence, whose first step is 0 to 63,
+fixed it.
+
 ### The corner table against the sweep
 
 Normalised to code 63, the reduced circuit's table at tt differs from the CI sweep of the whole
@@ -580,6 +586,21 @@ caught (model_agreement_typ 8.09 dB against 0.5 dB at tt). The cascode fault now
 `signoff run --release` and stands in the pending list with that result. The model bench also runs
 three parts at a time instead of six, so that it crowds the sweep's segments less at the start.
 `.ci/run` on a clean clone of 46cd7b7 then passed in 3275 s (55 minutes) with the same figures.
+After a refactor that put the envelope and carrier delay measurements of the full and model benches
+into one function each (the figures of the CI run's raw files came out identical before and after),
+`.ci/run` on 4a986f5 passed with the same figures again but took 3579 s, 21 s under the hour. The
+simulations were the same, and the sweep's segments took 4 to 7% more CPU time than in the run
+before, so CI has no margin, and the item stays open. The next cuts to try are four sweep segments,
+which shorten the last segment that runs alone at the end, and fewer simultaneous processes.
+
+`signoff run --only faults` on its own first runs every row clean, the sweep and the full bench
+among them, so it costs as much as CI. It was started once to check the cascode fault and stopped
+after two minutes, and the fault was checked by the CI run instead.
+
+The EVM of one 300-symbol frame spread 2.3 dB over eight seeds at 8 dB back-off, set by the few
+OFDM peaks that clip at code 63. Longer frames shrank it only slowly (0.79 dB at 1,600 symbols), so
+the model swaps the frame's own clipping error for the mean of an ideal clipper over eight frames of
+2,000 symbols, which brought the spread to 0.06 dB without moving the expected figure.
 
 ### Decoder bench and flow
 
