@@ -76,10 +76,10 @@ the operating conditions), and for the full bench over both temperature ends of 
 source column says what was simulated: the drawn array extracted (in the whole circuit with the
 decoder, carrier buffer, bias and transformer, or alone), the schematic cells, or the model, and
 which bench made the figure. Every figure comes from the run of `.ci/run` on a clean clone of commit
-46cd7b7 that the README names (the run on 1c9208a gave the same figures). Where two efficiencies are
-given, the first is drain efficiency as the specification defines it (output over the drain supply's
-power), and the second counts every supply, the pre-charge rail's charge among them, which returns
-to the drains every cycle.
+4a986f5 that the README names (the runs on 46cd7b7 and 1c9208a gave the same figures). Where two
+efficiencies are given, the first is drain efficiency as the specification defines it (output over
+the drain supply's power), and the second counts every supply, the pre-charge rail's charge among
+them, which returns to the drains every cycle.
 
 | figure | condition | min | typ | max | limit | source, bench |
 |---|---|---|---|---|---|---|
@@ -187,11 +187,11 @@ amplitude early), which costs nothing visible in the EVM.
 ## Plots
 
 All plots except the switch-gate edges and the layout are drawn by `make plots` (tools/plots.py)
-from the CI run on 46cd7b7, whose figures the run on 4a986f5 repeated. Output and drain efficiency against code, and the transfer curves, come
-from the sweep bench at each corner on the extracted array, one point a code, with the phase taken
-against code 63. The drains are from the full bench at tt, in the last half of the code-63 window.
-The EVM curves are the model's at each corner, with the worst mismatch draw, over 6 to 12 dB of
-back-off from full-code output.
+from the CI run on 46cd7b7, whose figures the run on 4a986f5 repeated. Output and drain efficiency
+against code, and the transfer curves, come from the sweep bench at each corner on the extracted
+array, one point a code, with the phase taken against code 63. The drains are from the full bench at
+tt, in the last half of the code-63 window. The EVM curves are the model's at each corner, with the
+worst mismatch draw, over 6 to 12 dB of back-off from full-code output.
 
 ![Output and drain efficiency against code](efficiency.png)
 
