@@ -136,12 +136,6 @@ def settling_time(time, values, frequency, start, stop, target, step=5e-12):
     return float(moments[index - 1] + fraction * step)
 
 
-def delay_from_phase(phase_deg, frequency):
-    """A lag in (-360, 0] degrees as a positive delay within one period."""
-    lag = (-phase_deg) % 360.0
-    return lag / 360.0 / frequency
-
-
 def envelope_delay(time, clock, output, frequency, level, edge, period, start, stop):
     """From the rising clock edge near edge (within a quarter period) to half of the output's settled
     amplitude over start to stop."""
@@ -152,22 +146,36 @@ def envelope_delay(time, clock, output, frequency, level, edge, period, start, s
     return settling_time(time, output, frequency, found[0], stop, settled / 2) - found[0]
 
 
+def edge_lag(time, first, second, level, start, stop):
+    """Mean time from each rising edge of first over start to stop to the next rising edge of second."""
+    later = np.array(crossings(time, second, level, True, start))
+    lags = [later[later > edge][0] - edge
+            for edge in crossings(time, first, level, True, start, stop)
+            if np.any(later > edge)]
+    if not lags:
+        raise MeasureError(f"no edges follow each other between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(lags))
+
+
 def carrier_delay(time, carrier, buffered, gate, output, frequency, level, start, stop):
-    """Carrier input to output: input to buffer from the first edge after the carrier starts, which no
-    earlier edge can alias; buffer to switch gate edge by edge over start to stop; the gate to the
-    output by phase, less the inversion of the switch."""
-    first_in = crossings(time, carrier, level, True, 0.0, 1 / frequency)
-    first_out = crossings(time, buffered, level, True, 0.0, 3 / frequency)
+    """Carrier input to output over start to stop.
+
+    Input to buffer and buffer to switch gate are taken edge by edge in the window. The first edge
+    after the carrier starts, which no earlier edge can alias, only sets how many whole periods the
+    input to buffer delay holds. The gate to the output is taken by phase, less the inversion of the
+    switch, and wrapped into half a period either side of zero, because the drains can lead the gate.
+    """
+    period = 1.0 / frequency
+    first_in = crossings(time, carrier, level, True, 0.0, period)
+    first_out = crossings(time, buffered, level, True, 0.0, 3 * period)
     if not first_in or not first_out:
         raise MeasureError("no first carrier edge at the input or the buffer")
-    gate_edges = crossings(time, gate, level, True, start, stop)
-    lags = [min(moment for moment in gate_edges if moment > edge) - edge
-            for edge in crossings(time, buffered, level, True, start, stop - 1 / frequency)
-            if any(moment > edge for moment in gate_edges)]
-    if not lags:
-        raise MeasureError("no switch gate edges follow the buffered carrier")
+    cold = first_out[0] - first_in[0]
+    buffer = edge_lag(time, carrier, buffered, level, start, stop - period)
+    buffer += period * round((cold - buffer) / period)
+    driver = edge_lag(time, buffered, gate, level, start, stop - period)
     cycles = round((stop - start) * frequency)
     _, gate_phase = fundamental(time, gate, frequency, start, cycles)
     _, output_phase = fundamental(time, output, frequency, start, cycles)
-    network = delay_from_phase(phase_difference(output_phase, gate_phase + 180.0), frequency)
-    return first_out[0] - first_in[0] + sum(lags) / len(lags) + network
+    network = -phase_difference(output_phase, gate_phase + 180.0) / 360.0 * period
+    return buffer + driver + network

@@ -31,9 +31,11 @@ adec [ d_clk d_rst_n d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 ]
 + delay=1p
 
 * Flop clock-to-Q
-* sg13g2_dfrbp_1 CLK to Q in sg13g2_stdcell_typ_1p20V_25C.lib at 18.6 ps slew and 1 fF is
-* 189.9 ps rising and 172.3 ps falling. We take off half of each bridge ramp and the 2 ps
-* of the bridges above, so the bridge output crosses vdd/2 at the Liberty delay after clk does.
+* sg13g2_dfrbp_1 CLK to Q at 18.6 ps slew and 1 fF, from the Liberty of the nearest characterised
+* corner, picked by the corner's supply: typical 1.20 V 25 C 189.9 ps rising and 172.3 ps falling,
+* slow 1.08 V 125 C 293.4 and 269.9 ps, fast 1.32 V -40 C 127.3 and 118.7 ps. We take off half of
+* each bridge ramp and the 2 ps of the bridges above, so the bridge output crosses vdd/2 at the
+* Liberty delay after clk does.
 aq1 d_q1 d_en1 therm_dec_clk_q
 aq2 d_q2 d_en2 therm_dec_clk_q
 aq3 d_q3 d_en3 therm_dec_clk_q
@@ -97,10 +99,13 @@ aq60 d_q60 d_en60 therm_dec_clk_q
 aq61 d_q61 d_en61 therm_dec_clk_q
 aq62 d_q62 d_en62 therm_dec_clk_q
 aq63 d_q63 d_en63 therm_dec_clk_q
-.model therm_dec_clk_q d_buffer rise_delay=171p fall_delay=157p
+.model therm_dec_clk_q d_buffer
++ rise_delay={vdd < 1.17 ? 265.7e-12 : vdd > 1.23 ? 114.0e-12 : 171.4e-12}
++ fall_delay={vdd < 1.17 ? 246.8e-12 : vdd > 1.23 ? 107.5e-12 : 156.8e-12}
 
 * Output bridges
-* Linear ramps with the Liberty 20-80 % Q transitions at 1 fF (20 ps rising, 16 ps falling).
+* Linear ramps with the Liberty 20-80 % Q transitions at 1 fF of the same corner (20 ps rising and
+* 16 ps falling at typical, 31 and 25 ps slow, 14 and 11 ps fast).
 aout [ d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
 + d_en12 d_en13 d_en14 d_en15 d_en16 d_en17 d_en18 d_en19 d_en20 d_en21 d_en22
 + d_en23 d_en24 d_en25 d_en26 d_en27 d_en28 d_en29 d_en30 d_en31 d_en32 d_en33
@@ -121,7 +126,8 @@ aout [ d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11
 + %vd(q58 vss) %vd(q59 vss) %vd(q60 vss) %vd(q61 vss) %vd(q62 vss)
 + %vd(q63 vss) ] therm_dec_out
 .model therm_dec_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+ t_rise=33p t_fall=27p
++ t_rise={vdd < 1.17 ? 51e-12 : vdd > 1.23 ? 23e-12 : 33e-12}
++ t_fall={vdd < 1.17 ? 42e-12 : vdd > 1.23 ? 18e-12 : 27e-12}
 
 * Enable buffers
 * The enables run side by side across the array (about 60 fF between neighbours) and beside the

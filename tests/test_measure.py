@@ -96,3 +96,36 @@ def test_largest_difference_finds_the_worst_pair_in_either_order():
     assert measure.largest_difference(time, [worst], 0.0, 0.5) == pytest.approx(0.0)
     with pytest.raises(measure.MeasureError):
         measure.largest_difference(time, [])
+
+
+def carrier_waves(buffer_ps, driver_ps, network_ps, vdd=1.2):
+    period = 1 / F0
+    time = np.linspace(0, 12 * period, 12 * 2000 + 1)
+    square = lambda delay: vdd * ((time >= delay) & (np.mod((time - delay) * F0, 1.0) < 0.5))
+    start = 10e-12
+    buffered = start + buffer_ps * 1e-12
+    gate = buffered + driver_ps * 1e-12
+    lag = 2 * math.pi * F0 * (gate + network_ps * 1e-12)
+    output = -np.cos(2 * math.pi * F0 * time - math.pi / 2 - lag)
+    return time, square(start), square(buffered), square(gate), output
+
+
+@pytest.mark.parametrize("network_ps", [-40, 60])
+def test_carrier_delay_with_a_small_lead_or_lag_of_the_drains(network_ps):
+    time, carrier, buffered, gate, output = carrier_waves(150, 90, network_ps)
+    delay = measure.carrier_delay(time, carrier, buffered, gate, output, F0, 0.6, 6 / F0, 10 / F0)
+    assert delay == pytest.approx((150 + 90 + network_ps) * 1e-12, abs=2e-12)
+
+
+def test_carrier_delay_counts_a_buffer_longer_than_a_period():
+    time, carrier, buffered, gate, output = carrier_waves(480, 70, 20)
+    delay = measure.carrier_delay(time, carrier, buffered, gate, output, F0, 0.6, 6 / F0, 10 / F0)
+    assert delay == pytest.approx(570e-12, abs=2e-12)
+
+
+def test_carrier_delay_needs_the_first_edges():
+    time, carrier, buffered, gate, output = carrier_waves(150, 90, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_delay(time, carrier * 0, buffered, gate, output, F0, 0.6, 6 / F0, 10 / F0)
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_delay(time, carrier, buffered, gate * 0, output, F0, 0.6, 6 / F0, 10 / F0)
