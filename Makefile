@@ -15,7 +15,7 @@ all: full
 
 include layout/layout.mk
 
-build: $(NETLISTS) build/therm_dec.vvp generated layout extract wires
+build: $(NETLISTS) build/therm_dec.vvp generated layout extract wires build/carrier/carrier_lines.spice
 
 # xschem needs its folder under HOME, and undo in memory when many start at once
 build/netlist/%.spice: xschem/%.sch
@@ -27,6 +27,10 @@ build/netlist/%.spice: xschem/%.sch
 build/therm_dec.vvp: rtl/therm_dec.sv
 	@mkdir -p build
 	iverilog -g2012 -s therm_dec_cosim -o $@ $<
+
+# the carrier and pre-charge lines' capacitance for the carrier bench
+build/carrier/carrier_lines.spice: build/extracted/pa_array.spice tools/carrier_lines.py
+	$(PYTHON) tools/carrier_lines.py --extracted $< --out $@
 
 # committed files written by tools, rebuilt and compared
 generated:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""p/n skew and duty of the carrier and pre-charge lines at the cells, from the carrier bench."""
+"""p/n skew and duty at the cells' switch gates and on the carrier and pre-charge lines, from the carrier bench."""
 
 import argparse
 import os
@@ -14,7 +14,7 @@ from polar_pa import measure, raw  # noqa: E402
 
 CARRIER_HZ = 2.44e9
 PERIOD_S = 1 / CARRIER_HZ
-WINDOW_CYCLES = 4
+WINDOW_CYCLES = 8
 
 
 def pair_skew(time, first, second, start, stop):
@@ -54,26 +54,52 @@ def duty(time, values, start, stop):
     return float(np.mean(highs) / PERIOD_S)
 
 
-def figures(vectors):
-    """Skew and duty about half the local vdd, which rings for about 10 ns after the start.
+CELLS = ("xcella", "xcellb")
 
-    The rising and falling skews move by a picosecond and in opposite directions as vdd rings, so
-    skew_ps is their mean, the delay between the p and n paths. Their difference is rise against fall
-    delay, which duty_pct shows.
+
+def pair_figures(time, vectors, first, second, level, start, stop):
+    positive, negative = (raw.vector(vectors, f"v({name})") - level for name in (first, second))
+    rising, falling = pair_skew(time, positive, negative, start, stop)
+    return {
+        "skew": 1e12 * abs(rising + falling) / 2,
+        "skew_rise": 1e12 * rising,
+        "skew_fall": 1e12 * falling,
+        "duty": 100 * duty(time, positive, start, stop),
+        "duty_other": 100 * duty(time, negative, start, stop),
+    }
+
+
+def figures(vectors):
+    """Skew and duty about the middle of the local supply, over the last cycles of the run.
+
+    The rising and falling skews move in opposite directions with the supply, so a pair's skew is
+    their mean, the delay between the p and n paths. Their difference is rise against fall delay,
+    which the duty shows. skew_ps and duty_pct are the worst of the probed cells' switch gates, the
+    duty being the one furthest from half a period on either side.
     """
     time = raw.vector(vectors, "time")
-    half = raw.vector(vectors, "v(vdd)") / 2
+    level = (raw.vector(vectors, "v(vdd)") + raw.vector(vectors, "v(vsscell)")) / 2
     # one period short of the end, so that the last high phase in the window has its falling edge
     stop = time[-1] - PERIOD_S
     start = stop - WINDOW_CYCLES * PERIOD_S
     found = {}
-    for suffix, first, second in (("", "lopcell", "loncell"), ("_pre", "prpcell", "prncell")):
-        positive, negative = (raw.vector(vectors, f"v({name})") - half for name in (first, second))
-        rising, falling = pair_skew(time, positive, negative, start, stop)
-        found[f"skew{suffix}_ps"] = 1e12 * abs(rising + falling) / 2
-        found[f"skew{suffix}_rise_ps"] = 1e12 * rising
-        found[f"skew{suffix}_fall_ps"] = 1e12 * falling
-        found[f"duty{suffix}_pct"] = 100 * duty(time, positive, start, stop)
+    for suffix, first, second in (("_line", "lopcell", "loncell"), ("_pre", "prpcell", "prncell")):
+        pair = pair_figures(time, vectors, first, second, level, start, stop)
+        for name in ("skew", "skew_rise", "skew_fall"):
+            found[f"{name}{suffix}_ps"] = pair[name]
+        found[f"duty{suffix}_pct"] = pair["duty"]
+    worst_skew, worst_duty = 0.0, 50.0
+    for cell in CELLS:
+        pair = pair_figures(time, vectors, f"{cell}.gatep", f"{cell}.gaten", level, start, stop)
+        for name in ("skew", "skew_rise", "skew_fall"):
+            found[f"{name}_{cell[1:]}_ps"] = pair[name]
+        found[f"duty_{cell[1:]}_pct"] = pair["duty"]
+        worst_skew = max(worst_skew, pair["skew"])
+        for value in (pair["duty"], pair["duty_other"]):
+            if abs(value - 50) > abs(worst_duty - 50):
+                worst_duty = value
+    found["skew_ps"] = worst_skew
+    found["duty_pct"] = worst_duty
     return found
 
 

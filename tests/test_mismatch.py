@@ -153,53 +153,81 @@ def square(time, rise_s, duty, edge=30e-12, vdd=1.2):
     return vdd * (up - down)
 
 
-def carrier_vectors(lop_rise=100e-12, lon_fall=98e-12, lop_duty=0.52, lon_duty=0.48, pre_shift=0.0, vdd=1.2):
-    time = np.sort(np.concatenate((np.linspace(0, 8 * PERIOD, 9001), np.random.default_rng(5).uniform(0, 8 * PERIOD, 3000))))
-    lon_rise = lon_fall + (1 - lon_duty) * PERIOD
-    return {
+def carrier_vectors(lop_rise=100e-12, lon_fall=98e-12, lop_duty=0.52, lon_duty=0.48, pre_shift=0.0, vdd=1.2,
+                    cells=None):
+    """Lines and switch gates as trapezoids; cells maps each probed cell to its gates' (rise, fall, p duty, n duty)."""
+    time = np.sort(np.concatenate((np.linspace(0, 12 * PERIOD, 13501), np.random.default_rng(5).uniform(0, 12 * PERIOD, 3000))))
+    cells = cells or {"xcella": (lop_rise + 60e-12, lon_fall + 60e-12, lop_duty, lon_duty),
+                      "xcellb": (lop_rise + 61e-12, lon_fall + 60e-12, lop_duty, lon_duty)}
+    vectors = {
         "time": time,
         "v(vdd)": np.full_like(time, vdd),
+        "v(vsscell)": np.zeros_like(time),
         "v(lopcell)": square(time, lop_rise, lop_duty, vdd=vdd),
-        "v(loncell)": square(time, lon_rise, lon_duty, vdd=vdd),
+        "v(loncell)": square(time, lon_fall + (1 - lon_duty) * PERIOD, lon_duty, vdd=vdd),
         "v(prpcell)": square(time, lop_rise + pre_shift, 0.5, vdd=vdd),
         "v(prncell)": square(time, lop_rise + PERIOD / 2, 0.5, vdd=vdd),
     }
+    for cell, (rise, fall, duty_p, duty_n) in cells.items():
+        vectors[f"v({cell}.gatep)"] = square(time, rise, duty_p, vdd=vdd)
+        vectors[f"v({cell}.gaten)"] = square(time, fall + (1 - duty_n) * PERIOD, duty_n, vdd=vdd)
+    return vectors
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.0])
 def test_carrier_skew_and_duty_from_known_edges(vdd):
     found = carrier_post.figures(carrier_vectors(vdd=vdd))
     # lop rises 2 ps after lon falls, and falls 2 ps after lon rises (52% against 48%)
-    assert found["skew_rise_ps"] == pytest.approx(2.0, abs=0.05)
-    assert found["skew_fall_ps"] == pytest.approx(2.0, abs=0.05)
-    assert found["skew_ps"] == pytest.approx(2.0, abs=0.05)
-    assert found["duty_pct"] == pytest.approx(52.0, abs=0.02)
+    assert found["skew_rise_line_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["skew_fall_line_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["skew_line_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["duty_line_pct"] == pytest.approx(52.0, abs=0.02)
     assert found["skew_pre_ps"] == pytest.approx(0.0, abs=0.05)
     assert found["duty_pre_pct"] == pytest.approx(50.0, abs=0.02)
+    # the gates of cell b sit 3 ps apart, those of cell a 2 ps
+    assert found["skew_cella_ps"] == pytest.approx(2.0, abs=0.05)
+    assert found["skew_cellb_ps"] == pytest.approx(3.0, abs=0.05)
+    assert found["skew_ps"] == pytest.approx(3.0, abs=0.05)
+    assert found["duty_pct"] == pytest.approx(52.0, abs=0.02)
 
 
 def test_carrier_skew_is_the_path_delay_in_either_sign():
     early = carrier_post.figures(carrier_vectors(lop_rise=100e-12, lon_fall=101e-12, lop_duty=0.49, lon_duty=0.5))
-    assert early["skew_rise_ps"] == pytest.approx(-1.0, abs=0.05)
-    assert early["skew_fall_ps"] == pytest.approx(-1.0 - 0.01 * PERIOD * 1e12, abs=0.05)
-    assert early["skew_ps"] == pytest.approx(1.0 + 0.005 * PERIOD * 1e12, abs=0.05)
+    assert early["skew_rise_line_ps"] == pytest.approx(-1.0, abs=0.05)
+    assert early["skew_fall_line_ps"] == pytest.approx(-1.0 - 0.01 * PERIOD * 1e12, abs=0.05)
+    assert early["skew_line_ps"] == pytest.approx(1.0 + 0.005 * PERIOD * 1e12, abs=0.05)
     late = carrier_post.figures(carrier_vectors(lop_rise=104e-12, lon_fall=100e-12, lop_duty=0.49, lon_duty=0.5))
-    assert late["skew_rise_ps"] == pytest.approx(4.0, abs=0.05)
-    assert late["skew_ps"] == pytest.approx(4.0 - 0.005 * PERIOD * 1e12, abs=0.05)
-    assert late["duty_pct"] == pytest.approx(49.0, abs=0.02)
+    assert late["skew_rise_line_ps"] == pytest.approx(4.0, abs=0.05)
+    assert late["skew_line_ps"] == pytest.approx(4.0 - 0.005 * PERIOD * 1e12, abs=0.05)
+    assert late["duty_line_pct"] == pytest.approx(49.0, abs=0.02)
+
+
+@pytest.mark.parametrize("worse", ["xcella", "xcellb"])
+def test_carrier_takes_the_worst_cell_in_either_order(worse):
+    cells = {"xcella": (160e-12, 159e-12, 0.5, 0.5), "xcellb": (160e-12, 159e-12, 0.5, 0.5)}
+    cells[worse] = (165e-12, 159e-12, 0.5, 0.5)
+    found = carrier_post.figures(carrier_vectors(cells=cells))
+    assert found[f"skew_{worse[1:]}_ps"] == pytest.approx(6.0, abs=0.05)
+    assert found["skew_ps"] == pytest.approx(6.0, abs=0.05)
+    assert found["duty_pct"] == pytest.approx(50.0, abs=0.02)
+    cells[worse] = (160e-12, 160e-12, 0.47, 0.52)
+    found = carrier_post.figures(carrier_vectors(cells=cells))
+    assert found["skew_ps"] == pytest.approx(0.005 * PERIOD * 1e12, abs=0.05)
+    assert found["duty_pct"] == pytest.approx(47.0, abs=0.02)
 
 
 def test_carrier_fails_without_partner_edges_or_vectors():
     with pytest.raises(measure.MeasureError):
         carrier_post.figures(carrier_vectors(pre_shift=PERIOD / 2))
     flat = carrier_vectors()
-    flat["v(loncell)"] = np.full_like(flat["time"], 1.2)
+    flat["v(xcellb.gaten)"] = np.full_like(flat["time"], 1.2)
     with pytest.raises(measure.MeasureError):
         carrier_post.figures(flat)
-    missing = carrier_vectors()
-    del missing["v(prncell)"]
-    with pytest.raises(raw.RawError):
-        carrier_post.figures(missing)
+    for name in ("v(prncell)", "v(xcella.gatep)", "v(vsscell)"):
+        missing = carrier_vectors()
+        del missing[name]
+        with pytest.raises(raw.RawError):
+            carrier_post.figures(missing)
 
 
 ASCII_RAW = """Title: carrier
