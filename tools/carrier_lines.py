@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""The carrier and pre-charge lines' wiring capacitance from the merged extraction, as a subcircuit.
+"""The wiring capacitance of the carrier and pre-charge lines and of the drains, from the merged extraction.
 
-Capacitance between the four lines, and from each to the drains, vdd, vcas and vpre, keeps its other
-net. Everything else a line couples to (the held enables, the cells' inner nodes, the dummies and
-vss) goes to vss, because it does not move with the carrier at a fixed code.
+Capacitance between these six nets, and from each to vdd, vcas and vpre, keeps its other net.
+Everything else they couple to (the held enables, the cells' inner nodes, the dummies and vss) goes
+to vss, which is close for the enables at a fixed code and lumps the cells' inner nodes, whose own
+copies in the bench's cells carry their schematic estimates.
 """
 
 import argparse
@@ -12,8 +13,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-LINES = ("lop", "lon", "prp", "prn")
-KEPT = (*LINES, "dp", "dn", "vdd", "vcas", "vpre")
+LINES = ("lop", "lon", "prp", "prn", "dp", "dn")
+KEPT = (*LINES, "vdd", "vcas", "vpre")
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
 
 
@@ -25,7 +26,7 @@ def farads(text):
 
 
 def couplings(netlist):
-    """Summed capacitance between each line and each kept net, keyed by the sorted pair."""
+    """Summed capacitance between each of LINES and each kept net, keyed by the sorted pair."""
     found = defaultdict(float)
     for line in netlist.splitlines():
         if not line[:1].upper() == "C":
