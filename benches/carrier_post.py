@@ -59,13 +59,17 @@ CELLS = ("xcella", "xcellb")
 
 def pair_figures(time, vectors, first, second, level, start, stop):
     positive, negative = (raw.vector(vectors, f"v({name})") - level for name in (first, second))
-    rising, falling = pair_skew(time, positive, negative, start, stop)
+    try:
+        rising, falling = pair_skew(time, positive, negative, start, stop)
+        duties = duty(time, positive, start, stop), duty(time, negative, start, stop)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{first} against {second}: {error}") from error
     return {
         "skew": 1e12 * abs(rising + falling) / 2,
         "skew_rise": 1e12 * rising,
         "skew_fall": 1e12 * falling,
-        "duty": 100 * duty(time, positive, start, stop),
-        "duty_other": 100 * duty(time, negative, start, stop),
+        "duty": 100 * duties[0],
+        "duty_other": 100 * duties[1],
     }
 
 
