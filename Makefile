@@ -9,7 +9,7 @@ CELLS := pa_unit carrier_buf casc_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build full sweep model crossed agreement gate-edges test pytest signoff generated plots clean
+.PHONY: all build full sweep model crossed agreement gate-edges drive-study test pytest signoff generated plots clean
 
 all: full
 
@@ -63,6 +63,10 @@ agreement: build
 gate-edges: build
 	signoff sim benches/crossed.toml gate_edges --corner slow_hot
 	$(PYTHON) tools/gate_edges.py build/signoff/crossed.sim.gate_edges/spec/gate_edges/slow_hot
+
+# carrier drive options side by side, at the slow corner's hot end and at tt (outside CI)
+drive-study: build
+	signoff sim benches/crossed.toml drive --corner slow_hot,tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
