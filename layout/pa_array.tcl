@@ -34,6 +34,7 @@ set jumper_width 0.3
 set en_width 0.3
 set en_pitch 0.55
 set vcas_height 0.8
+set drain_clearance 0.9
 set vpre_height 0.6
 set vss_strap_half 4.5
 set strap_space 1.64
@@ -109,11 +110,11 @@ proc vwire {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [e
 # New devices are generated apart, since Magic refuses a copy of a cell on top of another
 set generated 0
 
-proc device {name type total length fingers} {
+proc device {name type total length fingers {cover 90}} {
     global dev
     box [expr {100 * [incr ::generated]}]um 0um [expr {100 * $::generated}]um 0um
     set extra {}
-    if {[string match *hv* $type]} { set extra {viasrc 90 viadrn 90} }
+    if {[string match *hv* $type]} { set extra [list viasrc $cover viadrn $cover] }
     set finger [expr {double($total) / $fingers}]
     # Below 0.58 um the kit's source and drain vias crowd the gate pad, so we contact those by hand.
     if {$finger < 0.58} { set extra {viasrc 0 viadrn 0} }
@@ -356,7 +357,7 @@ proc floorplan {} {
         set dev(m7,y) [expr {$bottom7 + $dev(m7,bh) / 2.0}]
         set height [on_grid [expr {$dev(m7,y) + $dev(m7,bh) / 2.0 + 0.2}]]
         set free0 [expr {$fp(vpre) + $vpre_height / 2.0 + 0.3}]
-        set free1 [expr {$dev(m7,y) + $dev(m7,w) / 2.0 - 1.1 - 0.3}]
+        set free1 [expr {$dev(m7,y) + $dev(m7,w) / 2.0 - $::drain_clearance - 0.8 - 0.3}]
         set band0 [expr {$fp(track,lop) + $height / 2.0 - $tree_width / 2.0}]
         set band1 [expr {$fp(track,prn) + $height / 2.0 + $tree_width / 2.0}]
         if {$band0 >= $free0 && $band1 <= $free1} { break }
@@ -466,38 +467,49 @@ proc wire_side {} {
     foreach m {m8 m6 m5 m14} { tie $m $dev($m,nf) }
     foreach {m dir} {m3 1 m2 -1 m4 1 m11 1 m10 -1 m13 1 m12 -1 m9 -1 m9 1} { pad_grow $m $dir }
 
-    # cascode: drain stack to the TopMetal1 strap, source to the switch
+    # Cascode drain: metal2 and metal3 over the upper half of its own stripes only, since drain and
+    # source plates across all stripes faced each other. The fingers rise into a metal4 and metal5
+    # band kept clear of the vcas line, and the band reaches the TopMetal1 strap.
     set s0 [expr {[stripe m7 0] - 0.15}]
     set s1 [expr {[stripe m7 $n7] + 0.15}]
-    rect metal3 $s0 [expr {$y7 + 0.25}] $s1 [expr {$y7 + $w7 / 2.0 - 0.3}]
+    set top4 [expr {$y7 + $w7 / 2.0 - $::drain_clearance}]
+    set p0 [expr {$top4 - 0.8}]
     for {set k 1} {$k < $n7} {incr k 2} {
         set x [stripe m7 $k]
-        path_via drain 2 [expr {$x - 0.1}] [expr {$y7 + 0.35}] [expr {$x + 0.1}] [expr {$y7 + 1.2}]
-        path_via drain 2 [expr {$x - 0.1}] [expr {$y7 + 1.95}] [expr {$x + 0.1}] [expr {$y7 + [reach m7] + 0.1}]
+        rect metal3 [expr {$x - 0.15}] [expr {$y7 + 0.25}] [expr {$x + 0.15}] $top4
+        path_via drain 2 [expr {$x - 0.1}] [expr {$y7 + 0.35}] [expr {$x + 0.1}] [expr {$p0 - 0.05}]
+        path_via drain 1 [expr {$x - 0.1}] $p0 [expr {$x + 0.1}] [expr {$y7 + [reach m7]}]
+        rect metal2 [expr {$x - 0.145}] [expr {$y7 + 0.3}] [expr {$x + 0.145}] [expr {$y7 + [reach m7]}]
+        path_via drain 3 [expr {$x - 0.1}] [expr {$p0 + 0.1}] [expr {$x + 0.1}] [expr {$top4 - 0.1}]
     }
-    set top4 [expr {$y7 + $w7 / 2.0 - 0.3}]
-    path_via drain 3 [expr {$s0 + 0.15}] [expr {$y7 + 1.45}] [expr {$s1 - 0.15}] [expr {$y7 + 1.75}]
-    rect metal4 $s0 [expr {$y7 + 1.35}] $s1 $top4
-    set p0 [expr {$top4 - 0.8}]
+    for {set k 2} {$k < $n7} {incr k 2} {
+        set x [stripe m7 $k]
+        path_via drain 4 [expr {$x - 0.3}] [expr {$p0 + 0.09}] [expr {$x + 0.3}] [expr {$top4 - 0.09}]
+    }
+    rect metal4 $s0 $p0 $s1 $top4
     rect metal5 $s0 $p0 $s1 $top4
-    set v0 [expr {max($s0 + 0.1, $fp(strap0) + 0.35)}]
-    set v1 [expr {min($s1 - 0.1, $fp(strap1) - 0.35)}]
-    for {set x $v0} {$x + 0.62 <= $v1} {set x [expr {$x + 1.5}]} {
-        path_via drain 5 $x [expr {$p0 + 0.09}] [expr {$x + 0.62}] [expr {$p0 + 0.71}]
-        if {$x + 1.39 <= $s1 - 0.1} { path_via drain 4 [expr {$x + 0.77}] [expr {$p0 + 0.09}] [expr {$x + 1.39}] [expr {$p0 + 0.71}] }
+    for {set k 1} {$k < $n7} {incr k 2} {
+        set x [stripe m7 $k]
+        if {$x - 0.31 >= $fp(strap0) + 0.1 && $x + 0.31 <= $fp(strap1) - 0.1} {
+            path_via drain 5 [expr {$x - 0.31}] [expr {$p0 + 0.09}] [expr {$x + 0.31}] [expr {$p0 + 0.71}]
+        }
     }
     rect metal6 $fp(strap0) 0 $fp(strap1) $fp(height)
     set ::geometry(drain_tap) [expr {$p0 + 0.4}]
     via 2 [stripe m7 0] [expr {[gate_y m7 1] - 0.1}] [stripe m7 $n7] [expr {[gate_y m7 1] + 0.1}]
 
-    # source plate: cascode sources, switch drains, pre-charge drain
+    # source over the lower half of its own stripes, down to the switch drains and pre-charge drain
     set m8_0 [expr {[stripe m8 0] - 0.15}]
     set m8_1 [expr {[stripe m8 $n8] + 0.15}]
-    rect metal3 $s0 [expr {$y7 - $w7 / 2.0 + 0.3}] $s1 [expr {$y7 - 0.25}]
-    rect metal3 $m8_0 [expr {$y8 + 0.15}] $m8_1 [expr {$y7 - $w7 / 2.0 + 0.3}]
+    set foot [expr {$y7 - $w7 / 2.0 + 0.3}]
+    rect metal3 $s0 [expr {$foot - 0.4}] $s1 $foot
+    rect metal3 $m8_0 [expr {$y8 + 0.15}] $m8_1 $foot
     for {set k 0} {$k <= $n7} {incr k 2} {
         set x [stripe m7 $k]
-        via 2 [expr {$x - 0.1}] [expr {$y7 - [reach m7] - 0.1}] [expr {$x + 0.1}] [expr {$y7 - 0.35}]
+        rect metal3 [expr {$x - 0.15}] $foot [expr {$x + 0.15}] [expr {$y7 - 0.25}]
+        via 1 [expr {$x - 0.1}] [expr {$y7 - [reach m7]}] [expr {$x + 0.1}] [expr {$y7 - 1.3}]
+        via 2 [expr {$x - 0.1}] [expr {$y7 - 1.25}] [expr {$x + 0.1}] [expr {$y7 - 0.35}]
+        rect metal2 [expr {$x - 0.145}] [expr {$y7 - [reach m7]}] [expr {$x + 0.145}] [expr {$y7 - 0.3}]
     }
     set r8 [expr {[reach m8] + 0.1}]
     for {set k 1} {$k < $n8} {incr k 2} {
@@ -646,8 +658,11 @@ proc build_unit {} {
         foreach part {w l nf} { set ${var}_$part [set ::${var}_$part] }
     }
     load pa_unit
+    # The cascode gets its via1 by hand, over the upper half of the drain stripes and the lower half
+    # of the source stripes, so that its drain and source never run side by side on metal2.
+    foreach s {p n} { device m7$s sg13_hv_nmos $cascode_w $cascode_l $cascode_nf 0 }
     foreach {base type total length fingers} [list \
-        m7 sg13_hv_nmos $cascode_w $cascode_l $cascode_nf  m8 sg13_lv_nmos $switch_w $switch_l $switch_nf \
+        m8 sg13_lv_nmos $switch_w $switch_l $switch_nf \
         m5 sg13_lv_pmos $drivep_w $drivep_l $drivep_nf  m6 sg13_lv_nmos $driven_w $driven_l $driven_nf \
         m1 sg13_lv_pmos $nandp_w $nandp_l $nandp_nf  m2 sg13_lv_pmos $nandp_w $nandp_l $nandp_nf \
         m3 sg13_lv_nmos $nandn_w $nandn_l $nandn_nf  m4 sg13_lv_nmos $nandn_w $nandn_l $nandn_nf \

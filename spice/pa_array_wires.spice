@@ -5,11 +5,11 @@
 * brings the capacitance.
 
 .subckt pa_array_wires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prncell prn
-xbusp dpcell dp Rparasitic r=0.368
-xbusn dncell dn Rparasitic r=0.3214
-xgrid vsscell vss Rparasitic r=0.1754
-xtreelop lopcell lop Rparasitic r=12.81
-xtreelon loncell lon Rparasitic r=13.16
-xtreeprp prpcell prp Rparasitic r=12.39
-xtreeprn prncell prn Rparasitic r=12.74
+xbusp dpcell dp Rparasitic r=0.4181
+xbusn dncell dn Rparasitic r=0.3715
+xgrid vsscell vss Rparasitic r=0.176
+xtreelop lopcell lop Rparasitic r=12.93
+xtreelon loncell lon Rparasitic r=13.27
+xtreeprp prpcell prp Rparasitic r=12.51
+xtreeprn prncell prn Rparasitic r=12.85
 .ends pa_array_wires
