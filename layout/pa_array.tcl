@@ -31,8 +31,9 @@ set track_width 0.4
 set track_space 0.3
 set rail_height 1.0
 set jumper_width 0.3
-set en_width 0.3
-set en_pitch 0.55
+set en_width 0.2
+set en_pitch 0.92
+set shield_width 0.2
 set vcas_height 0.8
 set drain_clearance 0.9
 set vpre_height 0.6
@@ -321,17 +322,18 @@ proc floorplan {} {
         set low [expr {max($low, $dev($m,y) + [reach $m] + 0.25 + $track_space)}]
     }
     # Carrier lines sit a tree track apart, so that the tree's horizontal tracks half a cell above
-    # them clear each other, and in phase pairs. The local and enable tracks part the pairs.
+    # them clear each other, and in phase pairs with lop and lon outermost, so that the two see
+    # alike neighbours. The local track and the enable line, midway, part the pairs.
     set pair [expr {max($tree_width + $track_space, $line_width + $track_space)}]
     set split [expr {max($tree_width + $tree_gap, $line_width + 2.0 * $track_width + 3.0 * $track_space)}]
     set fp(channel0) $low
     set fp(track,lop) [expr {$low + $line_width / 2.0}]
     set fp(track,prp) [expr {$fp(track,lop) + $pair}]
-    set fp(track,lon) [expr {$fp(track,prp) + $split}]
-    set fp(track,prn) [expr {$fp(track,lon) + $pair}]
+    set fp(track,prn) [expr {$fp(track,prp) + $split}]
+    set fp(track,lon) [expr {$fp(track,prn) + $pair}]
     set fp(track,local) [expr {$fp(track,prp) + $line_width / 2.0 + $track_space + $track_width / 2.0}]
-    set fp(track,en) [expr {$fp(track,lon) - $line_width / 2.0 - $track_space - $track_width / 2.0}]
-    set fp(channel1) [expr {$fp(track,prn) + $line_width / 2.0}]
+    set fp(track,en) [expr {($fp(track,prp) + $fp(track,prn)) / 2.0}]
+    set fp(channel1) [expr {$fp(track,lon) + $line_width / 2.0}]
 
     # rows C and B on the vss rail
     set r1 0
@@ -359,7 +361,7 @@ proc floorplan {} {
         set free0 [expr {$fp(vpre) + $vpre_height / 2.0 + 0.3}]
         set free1 [expr {$dev(m7,y) + $dev(m7,w) / 2.0 - $::drain_clearance - 0.8 - 0.3}]
         set band0 [expr {$fp(track,lop) + $height / 2.0 - $tree_width / 2.0}]
-        set band1 [expr {$fp(track,prn) + $height / 2.0 + $tree_width / 2.0}]
+        set band1 [expr {$fp(track,lon) + $height / 2.0 + $tree_width / 2.0}]
         if {$band0 >= $free0 && $band1 <= $free1} { break }
         set gap [expr {$gap + max(0.1, 2.0 * max($free0 - $band0, $band1 - $free1))}]
     }
@@ -840,11 +842,23 @@ proc build_array {} {
     }
     set bottom [expr {$trunk0 - 2.0}]
 
-    # enables: one metal2 track a row in each column's centre channel, down to the bottom edge
+    # Enables: one metal2 track a row in each column's centre channel, down to the bottom edge. A
+    # vss track runs beside every enable, tied to each row's vss rail, because neighbouring
+    # enables lifted a held one above vdd. The rows take their slots so that the fan's length is
+    # the same on both sides of the centre line, under the lop tree and the lon tree alike.
+    set slots {0 3 4 7 6 5 2 1}
+    set fan_top [expr {($::rows + 1) * $height + $fp(track,en) + 1.0}]
+    for {set c 0} {$c < $::columns} {incr c} {
+        for {set j 0} {$j <= $::rows} {incr j} {
+            set x [expr {($c + 1) * $width + $fp(centre) + ($j - $::rows / 2.0) * $::en_pitch}]
+            vwire metal2 $x $width $fan_top $::shield_width
+            for {set r 0} {$r < $::rows} {incr r} { dot 1 $x [expr {($r + 1) * $height + $fp(r1) + $::rail_height / 2.0}] }
+        }
+    }
     set index 0
     foreach entry [lsort -integer -index 1 $cells] {
         lassign $entry name bit row column
-        set x [expr {($column + 1) * $width + $fp(centre) + ($row - 3.5) * $::en_pitch}]
+        set x [expr {($column + 1) * $width + $fp(centre) + ([lsearch $slots $row] - 3.5) * $::en_pitch}]
         set y [expr {($row + 1) * $height + $fp(track,en)}]
         dot 2 $x $y
         if {$bit == 0} {

@@ -9,7 +9,7 @@ xbusp dpcell dp Rparasitic r=0.4181
 xbusn dncell dn Rparasitic r=0.3715
 xgrid vsscell vss Rparasitic r=0.176
 xtreelop lopcell lop Rparasitic r=12.93
-xtreelon loncell lon Rparasitic r=13.27
+xtreelon loncell lon Rparasitic r=13.38
 xtreeprp prpcell prp Rparasitic r=12.51
-xtreeprn prncell prn Rparasitic r=12.85
+xtreeprn prncell prn Rparasitic r=12.74
 .ends pa_array_wires
