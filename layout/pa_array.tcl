@@ -43,6 +43,13 @@ set trunk_width 10
 set trunk_space 5
 set lead_width 3
 set lead_space 2
+set bus_width 4
+set bus_space 2
+set riser_inner 1.0
+set riser_width 4.8
+set pad_inner 0.82
+set pad_outer 6.66
+set pad_half 5.0
 set vss_trunk_width 10
 set collector_width 2
 set collector_space 0.6
@@ -682,7 +689,15 @@ proc build_unit {} {
     }
     set side p
     draw_lines
-    foreach net {lop lon prp prn} { hwire metal3 0 $fp(width) $fp(track,$net) $::line_width }
+
+    # Row lines from the side's first gate to its tree leaf, since the tree reaches every cell
+    foreach {p n col offset} [list lop lon c $fp(inner) prp prn d $fp(outer)] {
+        foreach s {p n} {
+            set side $s
+            hwire metal3 [expr {$fp(col,$col) - 0.25}] [expr {$fp(centre) - $offset + $::twig_width / 2.0 + 0.1}] $fp(track,[set $s]) $::line_width
+        }
+    }
+    set side p
 }
 
 # Dummy: the cascode and the switch of each side, every terminal on vss
@@ -879,18 +894,66 @@ proc build_array {} {
     }
     set geometry(en_tracks) $index
 
-    # carrier trees, their roots brought down to TopMetal2 leads at the bottom edge
+    # carrier trees
     set tw $::tree_width
     set tree(offset,lop) [expr {-$fp(inner)}]
     set tree(offset,lon) $fp(inner)
     set tree(offset,prp) [expr {-$fp(outer)}]
     set tree(offset,prn) $fp(outer)
     set middle [expr {($::columns / 2 + 1) * $width}]
-    set base [expr {($::rows / 2) * $height + $fp(r1) - 8.0}]
-    foreach net {lop lon prp prn} {
+
+    # lop and lon: each half of the array is a tree of its own, fed at the middle of its first
+    # vertical. That node lies on a column boundary, between the drain straps, so a TopMetal2
+    # riser lands on it through via arrays, and the two risers hang from a TopMetal1 bus under
+    # the array whose middle is the port.
+    set bus_top [expr {$bottom - 2.0}]
+    foreach net {lop lon} sign {-1 1} k {0 1} {
+        set bus1 [expr {$bus_top - $k * ($::bus_width + $::bus_space)}]
+        set bus0 [expr {$bus1 - $::bus_width}]
+        set risers {}
+        foreach c0 [list 0 [expr {$::columns / 2}]] {
+            lassign [htree $net $c0 0 [expr {$::columns / 2}] $::rows] xn yn
+            set boundary [expr {$xn - $tree(offset,$net)}]
+            # metal4 widened at the node up to its neighbours, and a metal5 landing along the track
+            set a4 [expr {$boundary - $sign * ($fp(inner) - $tw / 2.0 - 0.24)}]
+            set b4 [expr {$boundary + $sign * ($fp(outer) - $tw / 2.0 - 0.24)}]
+            rect metal4 $a4 [expr {$yn - $tw / 2.0}] $b4 [expr {$yn + $tw / 2.0}]
+            set pad0 [expr {$boundary + $sign * $::pad_inner}]
+            set pad1 [expr {$boundary + $sign * $::pad_outer}]
+            rect metal5 $a4 [expr {$yn - $tw / 2.0}] [expr {$pad1 - $sign * 0.1}] [expr {$yn + $tw / 2.0}]
+            set v4 [expr {$b4 - $sign * 0.05}]
+            path_via node_$net 4 [expr {$a4 + $sign * 0.05}] [expr {$yn - $tw / 2.0 + 0.05}] $v4 [expr {$yn + $tw / 2.0 - 0.05}]
+            path_via node_$net 5 [expr {$b4 + $sign * 0.1}] [expr {$yn - 0.31}] [expr {$pad1 - $sign * 0.42}] [expr {$yn + 0.31}]
+            rect metal6 $pad0 [expr {$yn - $::pad_half}] $pad1 [expr {$yn + $::pad_half}]
+            set r0 [expr {$boundary + $sign * $::riser_inner}]
+            set r1 [expr {$r0 + $sign * $::riser_width}]
+            foreach {c d} [list [expr {$yn - $::pad_half}] [expr {$yn - 0.5}] [expr {$yn + 0.5}] [expr {$yn + $::pad_half}]] {
+                path_via node_$net 6 $r0 $c $r1 $d
+            }
+            rect metal7 $r0 $bus0 $r1 [expr {$yn + $::pad_half}]
+            rect metal6 $r0 $bus0 $r1 $bus1
+            path_via foot_$net 6 $r0 $bus0 $r1 $bus1
+            lappend risers [expr {($r0 + $r1) / 2.0}]
+            set geometry(riser,$net) [list [expr {$yn - ($bus0 + $bus1) / 2.0}] $::riser_width]
+            set geometry(stub,$net) [list [expr {abs(($a4 + $v4) / 2.0 - ($v4 + $pad1) / 2.0)}] $tw]
+        }
+        set left [expr {min([lindex $risers 0], [lindex $risers 1]) - $::riser_width / 2.0}]
+        set right [expr {max([lindex $risers 0], [lindex $risers 1]) + $::riser_width / 2.0}]
+        rect metal6 $left $bus0 $right $bus1
+        set port [expr {($left + $right) / 2.0}]
+        rect metal7 [expr {$port - 2.0}] $bus0 [expr {$port + 2.0}] $bus1
+        via 6 [expr {$port - 2.0}] $bus0 [expr {$port + 2.0}] $bus1
+        set feed($net) [list $port [expr {($bus0 + $bus1) / 2.0}]]
+        set geometry(bus,$net) [list [expr {abs([lindex $risers 1] - [lindex $risers 0])}] $::bus_width]
+    }
+    set geometry(lowest) [expr {$bus_top - 2 * $::bus_width - $::bus_space}]
+
+    # prp and prn: one tree each, the root brought down to a TopMetal2 lead at the bottom edge
+    set base [expr {($::rows / 2) * $height + $fp(r1)}]
+    foreach net {prp prn} {
         lassign [htree $net 0 0 $::columns $::rows] xr yr
-        set sign [expr {$net in {lop prp} ? -1 : 1}]
-        set y [expr {$net in {lop lon} ? $base : $base + 8.0}]
+        set sign [expr {$net eq "prp" ? -1 : 1}]
+        set y $base
         set x5 [expr {$middle + $sign * 2.5}]
         set half [expr {$tw / 2.0}]
         rect via4 [expr {$xr - $half}] [expr {$yr - $half}] [expr {$xr + $half}] [expr {$yr + $half}]
@@ -901,15 +964,10 @@ proc build_array {} {
         path_via root_$net 5 [expr {$x5 - 0.73}] [expr {$y - 0.73}] [expr {$x5 + 0.73}] [expr {$y + 0.73}]
         rect metal6 [expr {$x5 - 1.05}] [expr {$y - 1.05}] [expr {$x5 + 1.05}] [expr {$y + 4.95}]
         path_via root_$net 6 [expr {$x5 - 1.05}] [expr {$y + 1.0}] [expr {$x5 + 1.05}] [expr {$y + 4.86}]
-        set top [expr {$y + 4.95}]
-        if {$net in {lop lon}} {
-            set lead $x5
-        } else {
-            set lead [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}]
-            rect metal7 [expr {min($lead - $::lead_width / 2.0, $x5 - 1.05)}] [expr {$y + 1.0}] \
-                [expr {max($lead + $::lead_width / 2.0, $x5 + 1.05)}] [expr {$y + 3.0}]
-        }
-        rect metal7 [expr {$lead - $::lead_width / 2.0}] $bottom [expr {$lead + $::lead_width / 2.0}] [expr {$net in {lop lon} ? $top : $y + 3.0}]
+        set lead [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}]
+        rect metal7 [expr {min($lead - $::lead_width / 2.0, $x5 - 1.05)}] [expr {$y + 1.0}] \
+            [expr {max($lead + $::lead_width / 2.0, $x5 + 1.05)}] [expr {$y + 3.0}]
+        rect metal7 [expr {$lead - $::lead_width / 2.0}] $bottom [expr {$lead + $::lead_width / 2.0}] [expr {$y + 3.0}]
         set geometry(root,$net) [list [expr {$yr - $y}] [expr {$y + 3.0 - $bottom}]]
     }
 
@@ -946,10 +1004,10 @@ proc build_array {} {
     }
 
     # ports, in the order of the array netlist
-    foreach net {lop lon prp prn} {
-        set sign [expr {$net in {lop prp} ? -1 : 1}]
-        set lead [expr {$middle + $sign * ($net in {lop lon} ? 2.5 : 2.5 + $::lead_width + $::lead_space)}]
-        label_port $net metal7 $lead [expr {$bottom + 1.0}] [incr index]
+    foreach net {lop lon} { label_port $net metal7 {*}$feed($net) [incr index] }
+    foreach net {prp prn} {
+        set sign [expr {$net eq "prp" ? -1 : 1}]
+        label_port $net metal7 [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}] [expr {$bottom + 1.0}] [incr index]
     }
     label_port dp metal7 [expr {$middle - ($wide + 1.2) / 2.0}] [expr {$summit - 1.0}] [incr index]
     label_port dn metal7 [expr {$middle + ($wide + 1.2) / 2.0}] [expr {$summit - 1.0}] [incr index]
@@ -986,7 +1044,7 @@ proc write_geometry {path} {
         carrier_lead_jog [expr {$::lead_width + $::lead_space}] spare_mim_room $fp(room)] {
         puts $handle "$key $value"
     }
-    foreach path {drain vss root_lop root_lon root_prp root_prn} {
+    foreach path {drain vss node_lop node_lon foot_lop foot_lon root_prp root_prn} {
         foreach region $geometry(vias,$path) { puts $handle "via_$path $region" }
     }
     foreach net {lop lon prp prn} {
@@ -998,7 +1056,13 @@ proc write_geometry {path} {
         }
         puts $handle "tree_levels_$net [join $levels " "]"
         puts $handle "tree_widths_$net [join $widths " "]"
-        puts $handle "carrier_root_$net [join $geometry(root,$net) " "]"
+        if {$net in {lop lon}} {
+            puts $handle "carrier_bus_$net [join $geometry(bus,$net) " "]"
+            puts $handle "carrier_riser_$net [join $geometry(riser,$net) " "]"
+            puts $handle "carrier_stub_$net [join $geometry(stub,$net) " "]"
+        } else {
+            puts $handle "carrier_root_$net [join $geometry(root,$net) " "]"
+        }
     }
     close $handle
 }

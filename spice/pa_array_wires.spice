@@ -8,8 +8,8 @@
 xbusp dpcell dp Rparasitic r=0.4181
 xbusn dncell dn Rparasitic r=0.3715
 xgrid vsscell vss Rparasitic r=0.176
-xtreelop lopcell lop Rparasitic r=12.93
-xtreelon loncell lon Rparasitic r=13.38
+xtreelop lopcell lop Rparasitic r=4.612
+xtreelon loncell lon Rparasitic r=4.626
 xtreeprp prpcell prp Rparasitic r=12.51
 xtreeprn prncell prn Rparasitic r=12.74
 .ends pa_array_wires

@@ -115,22 +115,37 @@ def vss(kit, g, vias):
 
 
 def carrier(kit, g, vias, net):
-    """An H-tree fed at its root: level k carries 1/2^k of the current in each half of its 2^k segments."""
+    """An H-tree: level k carries 1/2^k of the current in each half of its 2^k segments.
+
+    lop and lon are two half trees whose first level (k = 1) is fed at its middle by a TopMetal2
+    riser each, from a TopMetal1 bus fed at its middle; prp and prn are one tree whose root is
+    brought down to a TopMetal2 lead."""
     lengths, widths = g[f"tree_levels_{net}"], g[f"tree_widths_{net}"]
+    fed = f"carrier_bus_{net}" in g
+    first = 1 if fed else 0
     total = 0.0
-    for k, (length, width) in enumerate(zip(lengths, widths)):
+    for n, (length, width) in enumerate(zip(lengths, widths)):
+        k = n + first
         metal = 5 if k % 2 == 0 else 4
         total += kit.wire(metal, length, width) / 2 ** (k + 2)
-        if k + 1 < len(lengths):
-            total += kit.via(4, widths[k + 1], width) / 2 ** (k + 1)
+        if n + 1 < len(lengths):
+            total += kit.via(4, widths[n + 1], width) / 2 ** (k + 1)
         else:
             total += kit.via(3, width, g["line_width"]) / 2 ** (k + 1)
+    if fed:
+        bus, bus_width = g[f"carrier_bus_{net}"]
+        riser, riser_width = g[f"carrier_riser_{net}"]
+        stub, stub_width = g[f"carrier_stub_{net}"]
+        # the via lists hold both nodes and both feet, which share the current
+        total += kit.wire(6, bus, bus_width) / 4 + kit.regions(vias[f"foot_{net}"])
+        total += kit.wire(7, riser, riser_width) / 2 + kit.regions(vias[f"node_{net}"])
+        total += kit.wire(5, stub, stub_width) / 2
+        return total
     stub, lead = g[f"carrier_root_{net}"]
     tw = widths[0]
     total += kit.via(4, tw, tw) + kit.wire(4, stub, tw) + kit.regions(vias[f"root_{net}"])
     total += kit.wire(7, lead, g["carrier_lead_width"])
-    if net in ("prp", "prn"):
-        total += kit.wire(7, g["carrier_lead_jog"], 2.0)
+    total += kit.wire(7, g["carrier_lead_jog"], 2.0)
     return total
 
 
