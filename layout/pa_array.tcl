@@ -988,19 +988,23 @@ proc build_array {} {
             via 6 $a [expr {$y + 0.5}] $b [expr {$y + $trunk - 0.5}]
         }
     }
-    # Each trunk reaches its lead through the same TopMetal1 piece, under the dn trunk for dp, so
-    # that both buses see the same vias. Above the drain straps the pieces and leads widen.
+    # Each trunk reaches its lead through a TopMetal1 piece of the same length, under the dn trunk
+    # for dp, so that both buses see the same vias and the same wire. Above the pieces the leads
+    # widen.
     set zone [expr {$fp(strap0) - $::strap_space - 0.05}]
-    set lead0 [expr {$dn_trunk + $trunk + 2.0}]
     set wide [expr {$zone + $::lead_width + 2.0 * $::lead_space}]
-    set summit [expr {$lead0 + 12.0}]
-    foreach {sign y} [list -1 $dp_trunk 1 $dn_trunk] {
+    set rise [expr {$dn_trunk - $dp_trunk + $trunk + 2.0}]
+    foreach {net sign y} [list dp -1 $dp_trunk dn 1 $dn_trunk] {
         set a [expr {$middle + $sign * 1.2}]
+        set lead0 [expr {$y + $rise}]
+        set summit [expr {$lead0 + 12.0}]
         rect metal6 $a [expr {$y + 0.5}] [expr {$middle + $sign * $zone}] [expr {$lead0 + 1.0}]
         via 6 $a [expr {$y + 0.5}] [expr {$middle + $sign * $zone}] [expr {$y + $trunk - 0.5}]
         rect metal6 $a $lead0 [expr {$middle + $sign * $wide}] [expr {$lead0 + 9.0}]
         via 6 $a [expr {$lead0 + 0.5}] [expr {$middle + $sign * $wide}] [expr {$lead0 + 8.5}]
         rect metal7 $a [expr {$lead0 + 0.5}] [expr {$middle + $sign * $wide}] $summit
+        set geometry(lead0,$net) $lead0
+        set geometry(summit,$net) $summit
     }
 
     # ports, in the order of the array netlist
@@ -1009,16 +1013,14 @@ proc build_array {} {
         set sign [expr {$net eq "prp" ? -1 : 1}]
         label_port $net metal7 [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}] [expr {$bottom + 1.0}] [incr index]
     }
-    label_port dp metal7 [expr {$middle - ($wide + 1.2) / 2.0}] [expr {$summit - 1.0}] [incr index]
-    label_port dn metal7 [expr {$middle + ($wide + 1.2) / 2.0}] [expr {$summit - 1.0}] [incr index]
+    label_port dp metal7 [expr {$middle - ($wide + 1.2) / 2.0}] [expr {$geometry(summit,dp) - 1.0}] [incr index]
+    label_port dn metal7 [expr {$middle + ($wide + 1.2) / 2.0}] [expr {$geometry(summit,dn) - 1.0}] [incr index]
     foreach net {vcas vpre vdd} { label_port $net metal5 1.0 $yc($net) [incr index] }
     label_port vss metal6 $middle [expr {($trunk0 + $trunk1) / 2.0}] [incr index]
 
-    set geometry(summit) $summit
     set geometry(bottom) $bottom
     set geometry(dp_trunk) $dp_trunk
     set geometry(dn_trunk) $dn_trunk
-    set geometry(lead0) $lead0
     set geometry(zone) $zone
     set geometry(wide) $wide
     set geometry(trunk0) $trunk0
@@ -1034,7 +1036,8 @@ proc write_geometry {path} {
         drain_strap_width [expr {$fp(strap1) - $fp(strap0)}] drain_strap_top [expr {$geometry(dn_trunk) + $::trunk_width}] \
         dp_trunk $geometry(dp_trunk) dn_trunk $geometry(dn_trunk) trunk_width $::trunk_width \
         trunk_length [expr {($::columns - 1) * $fp(width) + $fp(width) - 2.0 * $fp(strap0)}] \
-        lead_width [expr {$geometry(zone) - 1.2}] lead_start $geometry(lead0) summit $geometry(summit) \
+        lead_width [expr {$geometry(zone) - 1.2}] lead_start_dp $geometry(lead0,dp) summit_dp $geometry(summit,dp) \
+        lead_start_dn $geometry(lead0,dn) summit_dn $geometry(summit,dn) \
         wide_lead_width [expr {$geometry(wide) - 1.2}] \
         vss_strap_width [expr {2.0 * $::vss_strap_half}] vss_stack $fp(sx) vss_trunk_width $::vss_trunk_width \
         vss_trunk_top $geometry(trunk1) vss_trunk_length [expr {($::columns + 2) * $fp(width)}] bottom $geometry(bottom) \

@@ -6,7 +6,7 @@
 
 .subckt pa_array_wires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prncell prn
 xbusp dpcell dp Rparasitic r=0.4181
-xbusn dncell dn Rparasitic r=0.3715
+xbusn dncell dn Rparasitic r=0.4212
 xgrid vsscell vss Rparasitic r=0.176
 xtreelop lopcell lop Rparasitic r=4.612
 xtreelon loncell lon Rparasitic r=4.626

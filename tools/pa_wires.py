@@ -93,8 +93,9 @@ def drain(kit, g, vias, side):
     strap_vias = kit.via(6, strap, g["trunk_width"] - 1.0)
     stack = kit.regions(vias["drain"])
     lead, wide = g["lead_width"], g["wide_lead_width"]
-    out = (kit.via(6, lead, g["trunk_width"] - 1.0) + kit.wire(6, g["lead_start"] - trunk_y, lead)
-           + kit.via(6, wide, 8.0) + kit.wire(7, g["summit"] - g["lead_start"] - 4.5, wide))
+    start, summit = g[f"lead_start_d{side}"], g[f"summit_d{side}"]
+    out = (kit.via(6, lead, g["trunk_width"] - 1.0) + kit.wire(6, start - trunk_y, lead)
+           + kit.via(6, wide, 8.0) + kit.wire(7, summit - start - 4.5, wide))
     cells = rows * columns
     return stack / cells + (column + strap_vias) / columns + trunk + out
 
