@@ -31,9 +31,11 @@ set track_width 0.4
 set track_space 0.3
 set rail_height 1.0
 set jumper_width 0.3
-set en_width 0.3
-set en_pitch 0.55
+set en_width 0.2
+set en_pitch 0.92
+set shield_width 0.2
 set vcas_height 0.8
+set drain_clearance 0.9
 set vpre_height 0.6
 set vss_strap_half 4.5
 set strap_space 1.64
@@ -41,6 +43,13 @@ set trunk_width 10
 set trunk_space 5
 set lead_width 3
 set lead_space 2
+set bus_width 4
+set bus_space 2
+set riser_inner 1.0
+set riser_width 4.8
+set pad_inner 0.82
+set pad_outer 6.66
+set pad_half 5.0
 set vss_trunk_width 10
 set collector_width 2
 set collector_space 0.6
@@ -109,11 +118,11 @@ proc vwire {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [e
 # New devices are generated apart, since Magic refuses a copy of a cell on top of another
 set generated 0
 
-proc device {name type total length fingers} {
+proc device {name type total length fingers {cover 90}} {
     global dev
     box [expr {100 * [incr ::generated]}]um 0um [expr {100 * $::generated}]um 0um
     set extra {}
-    if {[string match *hv* $type]} { set extra {viasrc 90 viadrn 90} }
+    if {[string match *hv* $type]} { set extra [list viasrc $cover viadrn $cover] }
     set finger [expr {double($total) / $fingers}]
     # Below 0.58 um the kit's source and drain vias crowd the gate pad, so we contact those by hand.
     if {$finger < 0.58} { set extra {viasrc 0 viadrn 0} }
@@ -320,17 +329,18 @@ proc floorplan {} {
         set low [expr {max($low, $dev($m,y) + [reach $m] + 0.25 + $track_space)}]
     }
     # Carrier lines sit a tree track apart, so that the tree's horizontal tracks half a cell above
-    # them clear each other, and in phase pairs. The local and enable tracks part the pairs.
+    # them clear each other, and in phase pairs with lop and lon outermost, so that the two see
+    # alike neighbours. The local track and the enable line, midway, part the pairs.
     set pair [expr {max($tree_width + $track_space, $line_width + $track_space)}]
     set split [expr {max($tree_width + $tree_gap, $line_width + 2.0 * $track_width + 3.0 * $track_space)}]
     set fp(channel0) $low
     set fp(track,lop) [expr {$low + $line_width / 2.0}]
     set fp(track,prp) [expr {$fp(track,lop) + $pair}]
-    set fp(track,lon) [expr {$fp(track,prp) + $split}]
-    set fp(track,prn) [expr {$fp(track,lon) + $pair}]
+    set fp(track,prn) [expr {$fp(track,prp) + $split}]
+    set fp(track,lon) [expr {$fp(track,prn) + $pair}]
     set fp(track,local) [expr {$fp(track,prp) + $line_width / 2.0 + $track_space + $track_width / 2.0}]
-    set fp(track,en) [expr {$fp(track,lon) - $line_width / 2.0 - $track_space - $track_width / 2.0}]
-    set fp(channel1) [expr {$fp(track,prn) + $line_width / 2.0}]
+    set fp(track,en) [expr {($fp(track,prp) + $fp(track,prn)) / 2.0}]
+    set fp(channel1) [expr {$fp(track,lon) + $line_width / 2.0}]
 
     # rows C and B on the vss rail
     set r1 0
@@ -356,9 +366,9 @@ proc floorplan {} {
         set dev(m7,y) [expr {$bottom7 + $dev(m7,bh) / 2.0}]
         set height [on_grid [expr {$dev(m7,y) + $dev(m7,bh) / 2.0 + 0.2}]]
         set free0 [expr {$fp(vpre) + $vpre_height / 2.0 + 0.3}]
-        set free1 [expr {$dev(m7,y) + $dev(m7,w) / 2.0 - 1.1 - 0.3}]
+        set free1 [expr {$dev(m7,y) + $dev(m7,w) / 2.0 - $::drain_clearance - 0.8 - 0.3}]
         set band0 [expr {$fp(track,lop) + $height / 2.0 - $tree_width / 2.0}]
-        set band1 [expr {$fp(track,prn) + $height / 2.0 + $tree_width / 2.0}]
+        set band1 [expr {$fp(track,lon) + $height / 2.0 + $tree_width / 2.0}]
         if {$band0 >= $free0 && $band1 <= $free1} { break }
         set gap [expr {$gap + max(0.1, 2.0 * max($free0 - $band0, $band1 - $free1))}]
     }
@@ -466,38 +476,49 @@ proc wire_side {} {
     foreach m {m8 m6 m5 m14} { tie $m $dev($m,nf) }
     foreach {m dir} {m3 1 m2 -1 m4 1 m11 1 m10 -1 m13 1 m12 -1 m9 -1 m9 1} { pad_grow $m $dir }
 
-    # cascode: drain stack to the TopMetal1 strap, source to the switch
+    # Cascode drain: metal2 and metal3 over the upper half of its own stripes only, since drain and
+    # source plates across all stripes faced each other. The fingers rise into a metal4 and metal5
+    # band kept clear of the vcas line, and the band reaches the TopMetal1 strap.
     set s0 [expr {[stripe m7 0] - 0.15}]
     set s1 [expr {[stripe m7 $n7] + 0.15}]
-    rect metal3 $s0 [expr {$y7 + 0.25}] $s1 [expr {$y7 + $w7 / 2.0 - 0.3}]
+    set top4 [expr {$y7 + $w7 / 2.0 - $::drain_clearance}]
+    set p0 [expr {$top4 - 0.8}]
     for {set k 1} {$k < $n7} {incr k 2} {
         set x [stripe m7 $k]
-        path_via drain 2 [expr {$x - 0.1}] [expr {$y7 + 0.35}] [expr {$x + 0.1}] [expr {$y7 + 1.2}]
-        path_via drain 2 [expr {$x - 0.1}] [expr {$y7 + 1.95}] [expr {$x + 0.1}] [expr {$y7 + [reach m7] + 0.1}]
+        rect metal3 [expr {$x - 0.15}] [expr {$y7 + 0.25}] [expr {$x + 0.15}] $top4
+        path_via drain 2 [expr {$x - 0.1}] [expr {$y7 + 0.35}] [expr {$x + 0.1}] [expr {$p0 - 0.05}]
+        path_via drain 1 [expr {$x - 0.1}] $p0 [expr {$x + 0.1}] [expr {$y7 + [reach m7]}]
+        rect metal2 [expr {$x - 0.145}] [expr {$y7 + 0.3}] [expr {$x + 0.145}] [expr {$y7 + [reach m7]}]
+        path_via drain 3 [expr {$x - 0.1}] [expr {$p0 + 0.1}] [expr {$x + 0.1}] [expr {$top4 - 0.1}]
     }
-    set top4 [expr {$y7 + $w7 / 2.0 - 0.3}]
-    path_via drain 3 [expr {$s0 + 0.15}] [expr {$y7 + 1.45}] [expr {$s1 - 0.15}] [expr {$y7 + 1.75}]
-    rect metal4 $s0 [expr {$y7 + 1.35}] $s1 $top4
-    set p0 [expr {$top4 - 0.8}]
+    for {set k 2} {$k < $n7} {incr k 2} {
+        set x [stripe m7 $k]
+        path_via drain 4 [expr {$x - 0.3}] [expr {$p0 + 0.09}] [expr {$x + 0.3}] [expr {$top4 - 0.09}]
+    }
+    rect metal4 $s0 $p0 $s1 $top4
     rect metal5 $s0 $p0 $s1 $top4
-    set v0 [expr {max($s0 + 0.1, $fp(strap0) + 0.35)}]
-    set v1 [expr {min($s1 - 0.1, $fp(strap1) - 0.35)}]
-    for {set x $v0} {$x + 0.62 <= $v1} {set x [expr {$x + 1.5}]} {
-        path_via drain 5 $x [expr {$p0 + 0.09}] [expr {$x + 0.62}] [expr {$p0 + 0.71}]
-        if {$x + 1.39 <= $s1 - 0.1} { path_via drain 4 [expr {$x + 0.77}] [expr {$p0 + 0.09}] [expr {$x + 1.39}] [expr {$p0 + 0.71}] }
+    for {set k 1} {$k < $n7} {incr k 2} {
+        set x [stripe m7 $k]
+        if {$x - 0.31 >= $fp(strap0) + 0.1 && $x + 0.31 <= $fp(strap1) - 0.1} {
+            path_via drain 5 [expr {$x - 0.31}] [expr {$p0 + 0.09}] [expr {$x + 0.31}] [expr {$p0 + 0.71}]
+        }
     }
     rect metal6 $fp(strap0) 0 $fp(strap1) $fp(height)
     set ::geometry(drain_tap) [expr {$p0 + 0.4}]
     via 2 [stripe m7 0] [expr {[gate_y m7 1] - 0.1}] [stripe m7 $n7] [expr {[gate_y m7 1] + 0.1}]
 
-    # source plate: cascode sources, switch drains, pre-charge drain
+    # source over the lower half of its own stripes, down to the switch drains and pre-charge drain
     set m8_0 [expr {[stripe m8 0] - 0.15}]
     set m8_1 [expr {[stripe m8 $n8] + 0.15}]
-    rect metal3 $s0 [expr {$y7 - $w7 / 2.0 + 0.3}] $s1 [expr {$y7 - 0.25}]
-    rect metal3 $m8_0 [expr {$y8 + 0.15}] $m8_1 [expr {$y7 - $w7 / 2.0 + 0.3}]
+    set foot [expr {$y7 - $w7 / 2.0 + 0.3}]
+    rect metal3 $s0 [expr {$foot - 0.4}] $s1 $foot
+    rect metal3 $m8_0 [expr {$y8 + 0.15}] $m8_1 $foot
     for {set k 0} {$k <= $n7} {incr k 2} {
         set x [stripe m7 $k]
-        via 2 [expr {$x - 0.1}] [expr {$y7 - [reach m7] - 0.1}] [expr {$x + 0.1}] [expr {$y7 - 0.35}]
+        rect metal3 [expr {$x - 0.15}] $foot [expr {$x + 0.15}] [expr {$y7 - 0.25}]
+        via 1 [expr {$x - 0.1}] [expr {$y7 - [reach m7]}] [expr {$x + 0.1}] [expr {$y7 - 1.3}]
+        via 2 [expr {$x - 0.1}] [expr {$y7 - 1.25}] [expr {$x + 0.1}] [expr {$y7 - 0.35}]
+        rect metal2 [expr {$x - 0.145}] [expr {$y7 - [reach m7]}] [expr {$x + 0.145}] [expr {$y7 - 0.3}]
     }
     set r8 [expr {[reach m8] + 0.1}]
     for {set k 1} {$k < $n8} {incr k 2} {
@@ -646,8 +667,11 @@ proc build_unit {} {
         foreach part {w l nf} { set ${var}_$part [set ::${var}_$part] }
     }
     load pa_unit
+    # The cascode gets its via1 by hand, over the upper half of the drain stripes and the lower half
+    # of the source stripes, so that its drain and source never run side by side on metal2.
+    foreach s {p n} { device m7$s sg13_hv_nmos $cascode_w $cascode_l $cascode_nf 0 }
     foreach {base type total length fingers} [list \
-        m7 sg13_hv_nmos $cascode_w $cascode_l $cascode_nf  m8 sg13_lv_nmos $switch_w $switch_l $switch_nf \
+        m8 sg13_lv_nmos $switch_w $switch_l $switch_nf \
         m5 sg13_lv_pmos $drivep_w $drivep_l $drivep_nf  m6 sg13_lv_nmos $driven_w $driven_l $driven_nf \
         m1 sg13_lv_pmos $nandp_w $nandp_l $nandp_nf  m2 sg13_lv_pmos $nandp_w $nandp_l $nandp_nf \
         m3 sg13_lv_nmos $nandn_w $nandn_l $nandn_nf  m4 sg13_lv_nmos $nandn_w $nandn_l $nandn_nf \
@@ -665,7 +689,15 @@ proc build_unit {} {
     }
     set side p
     draw_lines
-    foreach net {lop lon prp prn} { hwire metal3 0 $fp(width) $fp(track,$net) $::line_width }
+
+    # Row lines from the side's first gate to its tree leaf, since the tree reaches every cell
+    foreach {p n col offset} [list lop lon c $fp(inner) prp prn d $fp(outer)] {
+        foreach s {p n} {
+            set side $s
+            hwire metal3 [expr {$fp(col,$col) - 0.25}] [expr {$fp(centre) - $offset + $::twig_width / 2.0 + 0.1}] $fp(track,[set $s]) $::line_width
+        }
+    }
+    set side p
 }
 
 # Dummy: the cascode and the switch of each side, every terminal on vss
@@ -825,11 +857,23 @@ proc build_array {} {
     }
     set bottom [expr {$trunk0 - 2.0}]
 
-    # enables: one metal2 track a row in each column's centre channel, down to the bottom edge
+    # Enables: one metal2 track a row in each column's centre channel, down to the bottom edge. A
+    # vss track runs beside every enable, tied to each row's vss rail, because neighbouring
+    # enables lifted a held one above vdd. The rows take their slots so that the fan's length is
+    # the same on both sides of the centre line, under the lop tree and the lon tree alike.
+    set slots {0 3 4 7 6 5 2 1}
+    set fan_top [expr {($::rows + 1) * $height + $fp(track,en) + 1.0}]
+    for {set c 0} {$c < $::columns} {incr c} {
+        for {set j 0} {$j <= $::rows} {incr j} {
+            set x [expr {($c + 1) * $width + $fp(centre) + ($j - $::rows / 2.0) * $::en_pitch}]
+            vwire metal2 $x $width $fan_top $::shield_width
+            for {set r 0} {$r < $::rows} {incr r} { dot 1 $x [expr {($r + 1) * $height + $fp(r1) + $::rail_height / 2.0}] }
+        }
+    }
     set index 0
     foreach entry [lsort -integer -index 1 $cells] {
         lassign $entry name bit row column
-        set x [expr {($column + 1) * $width + $fp(centre) + ($row - 3.5) * $::en_pitch}]
+        set x [expr {($column + 1) * $width + $fp(centre) + ([lsearch $slots $row] - 3.5) * $::en_pitch}]
         set y [expr {($row + 1) * $height + $fp(track,en)}]
         dot 2 $x $y
         if {$bit == 0} {
@@ -850,18 +894,66 @@ proc build_array {} {
     }
     set geometry(en_tracks) $index
 
-    # carrier trees, their roots brought down to TopMetal2 leads at the bottom edge
+    # carrier trees
     set tw $::tree_width
     set tree(offset,lop) [expr {-$fp(inner)}]
     set tree(offset,lon) $fp(inner)
     set tree(offset,prp) [expr {-$fp(outer)}]
     set tree(offset,prn) $fp(outer)
     set middle [expr {($::columns / 2 + 1) * $width}]
-    set base [expr {($::rows / 2) * $height + $fp(r1) - 8.0}]
-    foreach net {lop lon prp prn} {
+
+    # lop and lon: each half of the array is a tree of its own, fed at the middle of its first
+    # vertical. That node lies on a column boundary, between the drain straps, so a TopMetal2
+    # riser lands on it through via arrays, and the two risers hang from a TopMetal1 bus under
+    # the array whose middle is the port.
+    set bus_top [expr {$bottom - 2.0}]
+    foreach net {lop lon} sign {-1 1} k {0 1} {
+        set bus1 [expr {$bus_top - $k * ($::bus_width + $::bus_space)}]
+        set bus0 [expr {$bus1 - $::bus_width}]
+        set risers {}
+        foreach c0 [list 0 [expr {$::columns / 2}]] {
+            lassign [htree $net $c0 0 [expr {$::columns / 2}] $::rows] xn yn
+            set boundary [expr {$xn - $tree(offset,$net)}]
+            # metal4 widened at the node up to its neighbours, and a metal5 landing along the track
+            set a4 [expr {$boundary - $sign * ($fp(inner) - $tw / 2.0 - 0.24)}]
+            set b4 [expr {$boundary + $sign * ($fp(outer) - $tw / 2.0 - 0.24)}]
+            rect metal4 $a4 [expr {$yn - $tw / 2.0}] $b4 [expr {$yn + $tw / 2.0}]
+            set pad0 [expr {$boundary + $sign * $::pad_inner}]
+            set pad1 [expr {$boundary + $sign * $::pad_outer}]
+            rect metal5 $a4 [expr {$yn - $tw / 2.0}] [expr {$pad1 - $sign * 0.1}] [expr {$yn + $tw / 2.0}]
+            set v4 [expr {$b4 - $sign * 0.05}]
+            path_via node_$net 4 [expr {$a4 + $sign * 0.05}] [expr {$yn - $tw / 2.0 + 0.05}] $v4 [expr {$yn + $tw / 2.0 - 0.05}]
+            path_via node_$net 5 [expr {$b4 + $sign * 0.1}] [expr {$yn - 0.31}] [expr {$pad1 - $sign * 0.42}] [expr {$yn + 0.31}]
+            rect metal6 $pad0 [expr {$yn - $::pad_half}] $pad1 [expr {$yn + $::pad_half}]
+            set r0 [expr {$boundary + $sign * $::riser_inner}]
+            set r1 [expr {$r0 + $sign * $::riser_width}]
+            foreach {c d} [list [expr {$yn - $::pad_half}] [expr {$yn - 0.5}] [expr {$yn + 0.5}] [expr {$yn + $::pad_half}]] {
+                path_via node_$net 6 $r0 $c $r1 $d
+            }
+            rect metal7 $r0 $bus0 $r1 [expr {$yn + $::pad_half}]
+            rect metal6 $r0 $bus0 $r1 $bus1
+            path_via foot_$net 6 $r0 $bus0 $r1 $bus1
+            lappend risers [expr {($r0 + $r1) / 2.0}]
+            set geometry(riser,$net) [list [expr {$yn - ($bus0 + $bus1) / 2.0}] $::riser_width]
+            set geometry(stub,$net) [list [expr {abs(($a4 + $v4) / 2.0 - ($v4 + $pad1) / 2.0)}] $tw]
+        }
+        set left [expr {min([lindex $risers 0], [lindex $risers 1]) - $::riser_width / 2.0}]
+        set right [expr {max([lindex $risers 0], [lindex $risers 1]) + $::riser_width / 2.0}]
+        rect metal6 $left $bus0 $right $bus1
+        set port [expr {($left + $right) / 2.0}]
+        rect metal7 [expr {$port - 2.0}] $bus0 [expr {$port + 2.0}] $bus1
+        via 6 [expr {$port - 2.0}] $bus0 [expr {$port + 2.0}] $bus1
+        set feed($net) [list $port [expr {($bus0 + $bus1) / 2.0}]]
+        set geometry(bus,$net) [list [expr {abs([lindex $risers 1] - [lindex $risers 0])}] $::bus_width]
+    }
+    set geometry(lowest) [expr {$bus_top - 2 * $::bus_width - $::bus_space}]
+
+    # prp and prn: one tree each, the root brought down to a TopMetal2 lead at the bottom edge
+    set base [expr {($::rows / 2) * $height + $fp(r1)}]
+    foreach net {prp prn} {
         lassign [htree $net 0 0 $::columns $::rows] xr yr
-        set sign [expr {$net in {lop prp} ? -1 : 1}]
-        set y [expr {$net in {lop lon} ? $base : $base + 8.0}]
+        set sign [expr {$net eq "prp" ? -1 : 1}]
+        set y $base
         set x5 [expr {$middle + $sign * 2.5}]
         set half [expr {$tw / 2.0}]
         rect via4 [expr {$xr - $half}] [expr {$yr - $half}] [expr {$xr + $half}] [expr {$yr + $half}]
@@ -872,15 +964,10 @@ proc build_array {} {
         path_via root_$net 5 [expr {$x5 - 0.73}] [expr {$y - 0.73}] [expr {$x5 + 0.73}] [expr {$y + 0.73}]
         rect metal6 [expr {$x5 - 1.05}] [expr {$y - 1.05}] [expr {$x5 + 1.05}] [expr {$y + 4.95}]
         path_via root_$net 6 [expr {$x5 - 1.05}] [expr {$y + 1.0}] [expr {$x5 + 1.05}] [expr {$y + 4.86}]
-        set top [expr {$y + 4.95}]
-        if {$net in {lop lon}} {
-            set lead $x5
-        } else {
-            set lead [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}]
-            rect metal7 [expr {min($lead - $::lead_width / 2.0, $x5 - 1.05)}] [expr {$y + 1.0}] \
-                [expr {max($lead + $::lead_width / 2.0, $x5 + 1.05)}] [expr {$y + 3.0}]
-        }
-        rect metal7 [expr {$lead - $::lead_width / 2.0}] $bottom [expr {$lead + $::lead_width / 2.0}] [expr {$net in {lop lon} ? $top : $y + 3.0}]
+        set lead [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}]
+        rect metal7 [expr {min($lead - $::lead_width / 2.0, $x5 - 1.05)}] [expr {$y + 1.0}] \
+            [expr {max($lead + $::lead_width / 2.0, $x5 + 1.05)}] [expr {$y + 3.0}]
+        rect metal7 [expr {$lead - $::lead_width / 2.0}] $bottom [expr {$lead + $::lead_width / 2.0}] [expr {$y + 3.0}]
         set geometry(root,$net) [list [expr {$yr - $y}] [expr {$y + 3.0 - $bottom}]]
     }
 
@@ -901,37 +988,39 @@ proc build_array {} {
             via 6 $a [expr {$y + 0.5}] $b [expr {$y + $trunk - 0.5}]
         }
     }
-    # Each trunk reaches its lead through the same TopMetal1 piece, under the dn trunk for dp, so
-    # that both buses see the same vias. Above the drain straps the pieces and leads widen.
+    # Each trunk reaches its lead through a TopMetal1 piece of the same length, under the dn trunk
+    # for dp, so that both buses see the same vias and the same wire. Above the pieces the leads
+    # widen.
     set zone [expr {$fp(strap0) - $::strap_space - 0.05}]
-    set lead0 [expr {$dn_trunk + $trunk + 2.0}]
     set wide [expr {$zone + $::lead_width + 2.0 * $::lead_space}]
-    set summit [expr {$lead0 + 12.0}]
-    foreach {sign y} [list -1 $dp_trunk 1 $dn_trunk] {
+    set rise [expr {$dn_trunk - $dp_trunk + $trunk + 2.0}]
+    foreach {net sign y} [list dp -1 $dp_trunk dn 1 $dn_trunk] {
         set a [expr {$middle + $sign * 1.2}]
+        set lead0 [expr {$y + $rise}]
+        set summit [expr {$lead0 + 12.0}]
         rect metal6 $a [expr {$y + 0.5}] [expr {$middle + $sign * $zone}] [expr {$lead0 + 1.0}]
         via 6 $a [expr {$y + 0.5}] [expr {$middle + $sign * $zone}] [expr {$y + $trunk - 0.5}]
         rect metal6 $a $lead0 [expr {$middle + $sign * $wide}] [expr {$lead0 + 9.0}]
         via 6 $a [expr {$lead0 + 0.5}] [expr {$middle + $sign * $wide}] [expr {$lead0 + 8.5}]
         rect metal7 $a [expr {$lead0 + 0.5}] [expr {$middle + $sign * $wide}] $summit
+        set geometry(lead0,$net) $lead0
+        set geometry(summit,$net) $summit
     }
 
     # ports, in the order of the array netlist
-    foreach net {lop lon prp prn} {
-        set sign [expr {$net in {lop prp} ? -1 : 1}]
-        set lead [expr {$middle + $sign * ($net in {lop lon} ? 2.5 : 2.5 + $::lead_width + $::lead_space)}]
-        label_port $net metal7 $lead [expr {$bottom + 1.0}] [incr index]
+    foreach net {lop lon} { label_port $net metal7 {*}$feed($net) [incr index] }
+    foreach net {prp prn} {
+        set sign [expr {$net eq "prp" ? -1 : 1}]
+        label_port $net metal7 [expr {$middle + $sign * (2.5 + $::lead_width + $::lead_space)}] [expr {$bottom + 1.0}] [incr index]
     }
-    label_port dp metal7 [expr {$middle - ($wide + 1.2) / 2.0}] [expr {$summit - 1.0}] [incr index]
-    label_port dn metal7 [expr {$middle + ($wide + 1.2) / 2.0}] [expr {$summit - 1.0}] [incr index]
+    label_port dp metal7 [expr {$middle - ($wide + 1.2) / 2.0}] [expr {$geometry(summit,dp) - 1.0}] [incr index]
+    label_port dn metal7 [expr {$middle + ($wide + 1.2) / 2.0}] [expr {$geometry(summit,dn) - 1.0}] [incr index]
     foreach net {vcas vpre vdd} { label_port $net metal5 1.0 $yc($net) [incr index] }
     label_port vss metal6 $middle [expr {($trunk0 + $trunk1) / 2.0}] [incr index]
 
-    set geometry(summit) $summit
     set geometry(bottom) $bottom
     set geometry(dp_trunk) $dp_trunk
     set geometry(dn_trunk) $dn_trunk
-    set geometry(lead0) $lead0
     set geometry(zone) $zone
     set geometry(wide) $wide
     set geometry(trunk0) $trunk0
@@ -947,7 +1036,8 @@ proc write_geometry {path} {
         drain_strap_width [expr {$fp(strap1) - $fp(strap0)}] drain_strap_top [expr {$geometry(dn_trunk) + $::trunk_width}] \
         dp_trunk $geometry(dp_trunk) dn_trunk $geometry(dn_trunk) trunk_width $::trunk_width \
         trunk_length [expr {($::columns - 1) * $fp(width) + $fp(width) - 2.0 * $fp(strap0)}] \
-        lead_width [expr {$geometry(zone) - 1.2}] lead_start $geometry(lead0) summit $geometry(summit) \
+        lead_width [expr {$geometry(zone) - 1.2}] lead_start_dp $geometry(lead0,dp) summit_dp $geometry(summit,dp) \
+        lead_start_dn $geometry(lead0,dn) summit_dn $geometry(summit,dn) \
         wide_lead_width [expr {$geometry(wide) - 1.2}] \
         vss_strap_width [expr {2.0 * $::vss_strap_half}] vss_stack $fp(sx) vss_trunk_width $::vss_trunk_width \
         vss_trunk_top $geometry(trunk1) vss_trunk_length [expr {($::columns + 2) * $fp(width)}] bottom $geometry(bottom) \
@@ -957,7 +1047,7 @@ proc write_geometry {path} {
         carrier_lead_jog [expr {$::lead_width + $::lead_space}] spare_mim_room $fp(room)] {
         puts $handle "$key $value"
     }
-    foreach path {drain vss root_lop root_lon root_prp root_prn} {
+    foreach path {drain vss node_lop node_lon foot_lop foot_lon root_prp root_prn} {
         foreach region $geometry(vias,$path) { puts $handle "via_$path $region" }
     }
     foreach net {lop lon prp prn} {
@@ -969,7 +1059,13 @@ proc write_geometry {path} {
         }
         puts $handle "tree_levels_$net [join $levels " "]"
         puts $handle "tree_widths_$net [join $widths " "]"
-        puts $handle "carrier_root_$net [join $geometry(root,$net) " "]"
+        if {$net in {lop lon}} {
+            puts $handle "carrier_bus_$net [join $geometry(bus,$net) " "]"
+            puts $handle "carrier_riser_$net [join $geometry(riser,$net) " "]"
+            puts $handle "carrier_stub_$net [join $geometry(stub,$net) " "]"
+        } else {
+            puts $handle "carrier_root_$net [join $geometry(root,$net) " "]"
+        }
     }
     close $handle
 }
