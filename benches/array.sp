@@ -18,7 +18,12 @@ lfeed_cas feed_cas vcas 1n
 vsupply_pre supply_pre 0 {vdd-0.1}
 rfeed_pre supply_pre feed_pre 0.1
 lfeed_pre feed_pre vpre 1n
-vground vss 0 0
+
+* ground returns, each about four down bonds in parallel; the load returns beside vss_rf's
+rbond vss bond 0.02
+lbond bond 0 0.3n
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n
 
 * on-chip decoupling as the chip has it: MIM and damped MOS on vdd, MOS on vcas and vpre
 xbypass vdd vss cap_cmim w=70u l=70u m=20
@@ -29,10 +34,10 @@ xmospre vss vpre vss vss sg13_lv_nmos w=10u l=10u ng=1 m=100
 
 * Carrier and pre-charge lines with real edges. The source resistances stand for the carrier
 * buffer's last stages: about 20 ohm on lo and 40 ohm on pr.
-vlop lop_source 0 pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})
-vlon lon_source 0 pulse({vdd} 0 0 {edge} {edge} {tlo/2-edge} {tlo})
-vprp prp_source 0 pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})
-vprn prn_source 0 pulse({vdd} 0 0 {edge} {edge} {tlo/2-edge} {tlo})
+vlop lop_source vss pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})
+vlon lon_source vss pulse({vdd} 0 0 {edge} {edge} {tlo/2-edge} {tlo})
+vprp prp_source vss pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})
+vprn prn_source vss pulse({vdd} 0 0 {edge} {edge} {tlo/2-edge} {tlo})
 rlop lop_source lop 20
 rlon lon_source lon 20
 rprp prp_source prp 40
@@ -45,8 +50,8 @@ xarr
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_array
 xwires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prncell prn pa_array_wires
-xout dp dn vdd_pa rf_out vss pa_network
-rload rf_out vss 50
+xout dp dn vdd_pa rf_out vss vss_rf pa_network
+rload rf_out 0 50
 
 * Five carrier cycles settle the tank to within 0.02 dB, and the next ten are measured. The spare
 * (xr0c4) is the one cell off, so its cascode carries the whole drain swing.

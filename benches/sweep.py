@@ -22,6 +22,13 @@ LEAD_CLOCKS = 2
 EDGE_S = 50e-12
 SETTLED_CYCLES = 4  # the last half of each clock
 
+# The load returns to the board beside vss_rf's bonds.
+RETURNS = """* ground returns, each about four down bonds in parallel
+rbond vss bond 0.02
+lbond bond 0 0.3n
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n"""
+
 
 def schedule(first, last):
     """Code changes, the start of each code's settled window, and the end of the run.
@@ -71,6 +78,8 @@ def deck(header, cells, design, changes, end, save="v(rf_out) v(lo_p) v(supply_p
 
 {netlist.sources(CARRIER_HZ)}
 
+{RETURNS}
+
 * clock and reset, 50 ohm sources
 vclk clk_source 0 pulse(0 {{vdd}} 0 50p 50p {CLOCK_S / 2 - 50e-12:.6e} {CLOCK_S:.6e})
 rclk clk_source clk 50
@@ -80,7 +89,7 @@ rrst rst_source rst_n 50
 * codes on falling clock edges
 {codes}
 
-xpa vdd_pa vdd 0 lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out polar_pa
+xpa vdd_pa vdd vss vss_rf lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out polar_pa
 rload rf_out 0 50
 
 .control

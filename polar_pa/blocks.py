@@ -71,11 +71,17 @@ def network_deck(header, drain_capacitance):
 {network}
 
 vsupply_pa vdd_pa 0 {{vdd}}
-xout dp dn vdd_pa rf_out 0 pa_network
+xout dp dn vdd_pa rf_out vss vss_rf pa_network
 rload rf_out 0 50
-cdrainp dp 0 {drain_capacitance:.6e}
-cdrainn dn 0 {drain_capacitance:.6e}
+cdrainp dp vss {drain_capacitance:.6e}
+cdrainn dn vss {drain_capacitance:.6e}
 idrive dn dp dc 0 ac 1
+
+* ground returns, each about four down bonds in parallel
+rbond vss bond 0.02
+lbond bond 0 0.3n
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n
 
 .control
 set num_threads=1

@@ -16,6 +16,13 @@ CLOCK_S = 8 / CARRIER_HZ
 CELLS = 63
 SPICE = netlist.ROOT / "spice"
 
+# The load returns to the board beside vss_rf's bonds.
+RETURNS = """* ground returns, each about four down bonds in parallel
+rbond vss bond 0.02
+lbond bond 0 0.3n
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n"""
+
 
 def grouped_cells(text):
     """A kit cparasitic inside a grouped instance scales only when its own line carries m=1."""
@@ -41,8 +48,8 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
     off_ammeters = "voffp dpcell dpoff 0\nvoffn dncell dnoff 0" if ammeters else ""
     cell = (f"xcell en lopcell loncell prpcell prncell dpcell_cell dncell_cell vcas vpre vdd vsscell {apart}\n"
             "vcellp dpcell dpcell_cell 0\nvcelln dncell dncell_cell 0") if single else ""
-    enable = ("ven enable 0 {vdd}" if step_clocks <= 0
-              else f"ven enable 0 pwl(0 0 {step:.6e} 0 {step + 50e-12:.6e} {{vdd}})")
+    enable = ("ven enable vss {vdd}" if step_clocks <= 0
+              else f"ven enable vss pwl(0 0 {step:.6e} 0 {step + 50e-12:.6e} {{vdd}})")
     return f"""* polar_pa reduced circuit, code {code}
 .include {header}
 .include {cells}
@@ -53,27 +60,29 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
 
 {netlist.sources(CARRIER_HZ)}
 
+{RETURNS}
+
 * the enable through the kit buffer of the decoder
 {enable}
-xbuffer en enable vdd 0 sg13g2_buf_8 m={code}
+xbuffer en enable vdd vss sg13g2_buf_8 m={code}
 
 * blocks
-xcarrier lo_p lo_n lop lon vdd 0 ready prp prn carrier_buf
-xbias vdd vcas 0 vdd_pa vpre ready casc_bias
-xwires dpcell dp dncell dn vsscell 0 lopcell lop loncell lon prpcell prp prncell prn pa_array_wires
+xcarrier lo_p lo_n lop lon vdd vss ready prp prn carrier_buf
+xbias vdd vcas vss vdd_pa vpre ready casc_bias
+xwires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prncell prn pa_array_wires
 * bus and tree wiring capacitance of the drawn array (its extraction), since the grouped cells are schematics and the wire file carries resistance only
-xloaddp dp 0 cparasitic c=2100f
-xloaddn dn 0 cparasitic c=2100f
-xloadlop lopcell 0 cparasitic c=1500f
-xloadlon loncell 0 cparasitic c=1500f
-xloadprp prpcell 0 cparasitic c=1500f
-xloadprn prncell 0 cparasitic c=1500f
+xloaddp dp vss cparasitic c=2100f
+xloaddn dn vss cparasitic c=2100f
+xloadlop lopcell vss cparasitic c=1500f
+xloadlon loncell vss cparasitic c=1500f
+xloadprp prpcell vss cparasitic c=1500f
+xloadprn prncell vss cparasitic c=1500f
 {on}
 {cell}
-xoff 0 lopcell loncell prpcell prncell {off_drains} vcas vpre vdd vsscell pa_unit m={CELLS + 1 - code}
+xoff vss lopcell loncell prpcell prncell {off_drains} vcas vpre vdd vsscell pa_unit m={CELLS + 1 - code}
 {off_ammeters}
-xout dp dn vdd_pa rf_out 0 pa_network
-xdecap vdd 0 pa_decap
+xout dp dn vdd_pa rf_out vss vss_rf pa_network
+xdecap vdd vss pa_decap
 rload rf_out 0 50
 
 .control

@@ -7,6 +7,6 @@
 * drawn loads. The half-winding coupling of 0.20 puts the even mode near 4 GHz. c2 went from 6.5
 * to 7.0 pF for the back-off efficiency at the fast corner (17.6 to 19.3% on the sweep), which
 * the slow corner kept (20.3 to 20.8%).
-.subckt pa_network dp dn vdd_pa rf_out vss
-xxfmr dp dn vdd_pa rf_out vss pa_xfmr kh=0.20 c2=7.0p l2=0.35e-9
+.subckt pa_network dp dn vdd_pa rf_out vss vss_rf
+xxfmr dp dn vdd_pa rf_out vss vss_rf pa_xfmr kh=0.20 c2=7.0p l2=0.35e-9
 .ends pa_network

@@ -5,7 +5,7 @@
 .include pa_network.spice
 .include therm_dec.spice
 
-.subckt polar_pa vdd_pa vdd vss lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out
+.subckt polar_pa vdd_pa vdd vss vss_rf lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out
 
 * decoder and enable buffers
 xdec code0 code1 code2 code3 code4 code5 clk rst_n
@@ -24,8 +24,8 @@ xarray
 + lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_array
 xwires dpcell dp dncell dn vsscell vss lopcell lop loncell lon prpcell prp prncell prn pa_array_wires
 
-* transformer
-xout dp dn vdd_pa rf_out vss pa_network
+* transformer, its secondary returned on vss_rf
+xout dp dn vdd_pa rf_out vss vss_rf pa_network
 
 * vdd decoupling
 xdecap vdd vss pa_decap
