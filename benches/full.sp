@@ -18,6 +18,13 @@ vsupply_pa supply_pa 0 {vdd}
 rfeed_pa supply_pa feed_pa 0.1
 lfeed_pa feed_pa vdd_pa 1n
 
+* Ground returns, each about four down bonds in parallel. The load returns to the board beside
+* vss_rf's bonds.
+rbond vss bond 0.02
+lbond bond 0 0.3n
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n
+
 * carrier and clock, 50 ohm sources
 vlo_p lo_p_source 0 pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})
 vlo_n lo_n_source 0 pulse({vdd} 0 0 {edge} {edge} {tlo/2-edge} {tlo})
@@ -42,7 +49,7 @@ rcode3 code1_source code3 50
 rcode4 code1_source code4 50
 rcode5 code5_source code5 50
 
-xpa vdd_pa vdd 0 lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out polar_pa
+xpa vdd_pa vdd vss vss_rf lo_p lo_n clk rst_n code0 code1 code2 code3 code4 code5 rf_out polar_pa
 rload rf_out 0 50
 
 * copies of the pre-charge rail's feed and bleed resistors, which give their conductance at the
@@ -53,10 +60,15 @@ vfeedcopy feedcopy 0 0
 xbleedcopy probe bleedcopy 0 rsil w=10e-6 l=194e-6
 vbleedcopy bleedcopy 0 0
 
+* switch threshold at the corner: a copy of the switch, diode-connected at 100 nA a square
+ithreshold 0 threshold {100n*24/0.13}
+xthreshold threshold threshold 0 0 sg13_lv_nmos w=24u l=0.13u ng=12 m=1
+
 .control
 save v(rf_out) v(lo_p) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa) v(clk) v(xpa.lop) v(xpa.dp) v(xpa.dn)
 save v(xpa.dpcell) v(xpa.dncell) v(xpa.vsscell) v(xpa.lopcell) v(xpa.loncell) v(xpa.prpcell) v(xpa.prncell)
-save v(vdd) v(vdd_pa) v(xpa.vpre) v(xpa.vcas) i(vfeedcopy) i(vbleedcopy)
+save v(vdd) v(vdd_pa) v(xpa.vpre) v(xpa.vcas) i(vfeedcopy) i(vbleedcopy) v(threshold)
+save v(vss) v(lo_n) v(xpa.xcarrier.pa1) v(xpa.xcarrier.pb1) v(xpa.xcarrier.rp1) v(xpa.xcarrier.rn1) v(xpa.xcarrier.rpstack) v(xpa.xcarrier.rnstack)
 foreach bit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   save v(xpa.en{$bit})
 end
