@@ -19,11 +19,14 @@ vsupply_pre supply_pre 0 {vdd-0.1}
 rfeed_pre supply_pre feed_pre 0.1
 lfeed_pre feed_pre vpre 1n
 
-* ground returns, each about four down bonds in parallel; the load returns beside vss_rf's
+* ground returns, each about four down bonds in parallel, and their pads; the load returns
+* beside vss_rf's bonds
 rbond vss bond 0.02
 lbond bond 0 0.3n
+cpad vss 0 2p
 rbond_rf vss_rf bond_rf 0.02
 lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p
 
 * on-chip decoupling as the chip has it: MIM and damped MOS on vdd, MOS on vcas and vpre
 xbypass vdd vss cap_cmim w=70u l=70u m=20

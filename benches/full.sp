@@ -18,12 +18,14 @@ vsupply_pa supply_pa 0 {vdd}
 rfeed_pa supply_pa feed_pa 0.1
 lfeed_pa feed_pa vdd_pa 1n
 
-* Ground returns, each about four down bonds in parallel. The load returns to the board beside
-* vss_rf's bonds.
+* Ground returns, each about four down bonds in parallel with 2 pF of pads and package lead to
+* the board. The load returns to the board beside vss_rf's bonds.
 rbond vss bond 0.02
 lbond bond 0 0.3n
+cpad vss 0 2p
 rbond_rf vss_rf bond_rf 0.02
 lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p
 
 * carrier and clock, 50 ohm sources
 vlo_p lo_p_source 0 pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})

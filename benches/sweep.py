@@ -22,12 +22,16 @@ LEAD_CLOCKS = 2
 EDGE_S = 50e-12
 SETTLED_CYCLES = 4  # the last half of each clock
 
-# The load returns to the board beside vss_rf's bonds.
-RETURNS = """* ground returns, each about four down bonds in parallel
+# The load returns to the board beside vss_rf's bonds. Without the pads' capacitance the die's
+# ground hangs on the bond inductance alone, and ngspice stalled at the reset edge (timestep too
+# small at vdd) at ss and 85 C.
+RETURNS = """* ground returns, each about four down bonds in parallel, and their pads
 rbond vss bond 0.02
 lbond bond 0 0.3n
+cpad vss 0 2p
 rbond_rf vss_rf bond_rf 0.02
-lbond_rf bond_rf 0 0.3n"""
+lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p"""
 
 
 def schedule(first, last):

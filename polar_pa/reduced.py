@@ -17,11 +17,13 @@ CELLS = 63
 SPICE = netlist.ROOT / "spice"
 
 # The load returns to the board beside vss_rf's bonds.
-RETURNS = """* ground returns, each about four down bonds in parallel
+RETURNS = """* ground returns, each about four down bonds in parallel, and their pads
 rbond vss bond 0.02
 lbond bond 0 0.3n
+cpad vss 0 2p
 rbond_rf vss_rf bond_rf 0.02
-lbond_rf bond_rf 0 0.3n"""
+lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p"""
 
 
 def grouped_cells(text):
