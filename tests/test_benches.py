@@ -3,16 +3,28 @@ import math
 import numpy as np
 import pytest
 
+import backoff
 import full_post
 import model as model_bench
+import powerup
 import sweep
 from polar_pa import array, blocks, measure, raw
 
 F0 = 2.44e9
 
 
+def trapezoid(time, delay, rise_ps, fall_ps, vdd=1.2):
+    """A carrier-rate gate with linear edges, crossing half of vdd at 50% duty."""
+    period = 1 / F0
+    rise, fall = rise_ps * 1e-12, fall_ps * 1e-12
+    falls = rise / 2 + period / 2 - fall / 2
+    phase = np.mod(time - delay, period)
+    return np.interp(phase, [0, rise, falls, falls + fall, period], [0, vdd, vdd, 0, 0])
+
+
 def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer_ps=330, driver_ps=100,
-                 network_ps=60, envelope_ps=300, ampm_deg=5.0, rail_drop=0.12, feed_ohm=6.0, bleed_ohm=80.0):
+                 network_ps=60, envelope_ps=300, ampm_deg=5.0, rail_drop=0.12, feed_ohm=6.0, bleed_ohm=80.0,
+                 edges_ps={"near": (50, 70), "far": (80, 60)}, threshold=0.3):
     clock = 8 / F0
     time = np.linspace(0, 8 * clock, 8 * 8 * 400 + 1)
     quiet = np.zeros_like(time)
@@ -55,7 +67,25 @@ def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer
             vectors[f"v({array.inner(cell, 'gate' + side)})"] = quiet + 1.0
             vectors[f"v({array.inner(cell, 'source' + side)})"] = quiet + 0.3
     vectors[f"v({array.inner('xpa.xarray.xr0c0', 'gatep')})"] = square(gate_s, F0)
+
+    # probe cells' gates, n half a period after p, and the carrier inputs
+    for place, (rise_ps, fall_ps) in edges_ps.items():
+        cell = full_post.GATE_CELLS[place]
+        vectors[f"v({cell}_gatep)"] = trapezoid(time, gate_s, rise_ps, fall_ps, vdd)
+        vectors[f"v({cell}_gaten)"] = trapezoid(time, gate_s + 0.5 / F0, rise_ps, fall_ps, vdd)
+    vectors["v(threshold)"] = np.full_like(time, threshold)
+    vectors["v(vss)"] = quiet
+    vectors["v(lo_n)"] = vdd - vectors["v(lo_p)"]
+    for side, carrier in (("p", vectors["v(lo_p)"]), ("n", vectors["v(lo_n)"])):
+        vectors[full_post.carrier_input_node(side, "first")] = vdd - carrier
+        vectors[full_post.carrier_input_node(side, "gated")] = vdd - carrier
+        vectors[full_post.carrier_input_node(side, "stack")] = np.full_like(time, vdd)
     return vectors
+
+
+def overlap_pct(rise_ps, fall_ps, threshold=0.3, vdd=1.2):
+    """Both trapezoids of a cell stand above threshold for (rise + fall)(1 - 2 threshold / vdd) a period."""
+    return 100 * (rise_ps + fall_ps) * 1e-12 * (1 - 2 * threshold / vdd) * F0
 
 
 def test_full_figures_from_known_waveforms():
@@ -105,6 +135,65 @@ def test_full_thin_oxide_stress_covers_every_device(node, expected):
     found = full_post.figures(vectors)
     assert found["lv_all_v_max_v"] == pytest.approx(expected, abs=1e-3)
     assert found["lv_v_max_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_full_gate_edges_and_overlap_from_known_gates():
+    found = full_post.figures(full_vectors())
+    for code in (63, 32):
+        assert found[f"gate_rise_ps_code{code}_near_p"] == pytest.approx(0.8 * 50, abs=1)
+        assert found[f"gate_fall_ps_code{code}_near_n"] == pytest.approx(0.8 * 70, abs=1)
+        assert found[f"gate_rise_ps_code{code}_far_n"] == pytest.approx(0.8 * 80, abs=1)
+        assert found[f"gate_fall_ps_code{code}_far_p"] == pytest.approx(0.8 * 60, abs=1)
+        assert found[f"gate_swing_v_code{code}_far_p"] == pytest.approx(1.2, abs=1e-3)
+        assert found[f"overlap_pct_code{code}_near"] == pytest.approx(overlap_pct(50, 70), abs=0.3)
+        assert found[f"overlap_pct_code{code}_far"] == pytest.approx(overlap_pct(80, 60), abs=0.3)
+    assert found["switch_threshold_v"] == pytest.approx(0.3)
+    assert found["overlap_pct_max"] == pytest.approx(overlap_pct(80, 60), abs=0.3)
+
+
+@pytest.mark.parametrize("near, far", [((40, 40), (90, 90)), ((90, 90), (40, 40))])
+def test_full_overlap_takes_the_worst_cell_either_way(near, far):
+    found = full_post.figures(full_vectors(edges_ps={"near": near, "far": far}))
+    assert found["overlap_pct_max"] == pytest.approx(overlap_pct(90, 90), abs=0.3)
+
+
+def test_full_overlap_falls_with_a_higher_threshold_and_vanishes_at_half_supply():
+    low = full_post.figures(full_vectors(threshold=0.2))["overlap_pct_code63_near"]
+    high = full_post.figures(full_vectors(threshold=0.45))["overlap_pct_code63_near"]
+    assert low == pytest.approx(overlap_pct(50, 70, 0.2), abs=0.3)
+    assert high == pytest.approx(overlap_pct(50, 70, 0.45), abs=0.3)
+    assert full_post.figures(full_vectors(threshold=0.61))["overlap_pct_max"] == 0
+
+
+def test_full_carrier_inputs_join_the_thin_oxide_figure_either_way():
+    # 170 mV of carrier-rate ground bounce under carrier_buf lifts lo_p against its vss
+    vectors = full_vectors()
+    vectors["v(vss)"] = -0.17 * np.sin(2 * math.pi * F0 * vectors["time"])
+    found = full_post.figures(vectors)
+    assert found["lv_input_v_max_v"] == pytest.approx(1.2 + 0.17, abs=2e-3)
+    assert found["lv_all_v_max_v"] == pytest.approx(1.2 + 0.17, abs=2e-3)
+
+    vectors["v(vss)"] = vectors["v(vss)"] * 0.5
+    cell = array.cells()[50]
+    vectors[f"v({cell}_pregn)"] = vectors[f"v({cell}_pregn)"] * 0 + 1.2 + 0.15
+    found = full_post.figures(vectors)
+    assert found["lv_input_v_max_v"] == pytest.approx(1.2 + 0.085, abs=2e-3)
+    assert found["lv_all_v_max_v"] == pytest.approx(1.35, abs=1e-3)
+
+
+def test_full_gate_figures_fail_on_a_flat_gate_or_a_missing_threshold():
+    vectors = full_vectors()
+    vectors[f"v({full_post.GATE_CELLS['far']}_gaten)"] = np.full_like(vectors["time"], 1.2)
+    with pytest.raises(measure.MeasureError, match="does not move"):
+        full_post.figures(vectors)
+    vectors = full_vectors()
+    del vectors["v(threshold)"]
+    with pytest.raises(raw.RawError, match="threshold"):
+        full_post.figures(vectors)
+    vectors = full_vectors()
+    del vectors[full_post.carrier_input_node("n", "gated")]
+    with pytest.raises(raw.RawError, match="rn1"):
+        full_post.figures(vectors)
 
 
 def test_full_fails_without_a_node_or_with_no_drain_power():
@@ -233,3 +322,73 @@ def test_block_figures_fail_on_a_garbled_log(log):
 
 def test_block_figures_read_their_line():
     assert blocks.figures("cell", "noise\nfigures 4.6e-4 2.27e-03\nend\n") == [4.6e-4, 2.27e-3]
+
+
+def backoff_vectors(amplitudes, drain_amps, vdd=1.2, core_amps=0.05, codes=(19, 20, 21)):
+    _, windows, end = backoff.plan(codes)
+    time = np.linspace(0, end, int(end * F0 * 200) + 1)
+    level = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for code, start in sorted(windows.items(), key=lambda item: item[1]):
+        later = time > start - 4 / F0
+        level = np.where(later, amplitudes[code], level)
+        current = np.where(later, drain_amps[code], current)
+    return {
+        "time": time,
+        "v(rf_out)": level * np.sin(2 * math.pi * F0 * time),
+        "v(lo_p)": vdd * (np.mod(time * F0, 1.0) < 0.5),
+        "v(supply_pa)": np.full_like(time, vdd),
+        "i(vsupply_pa)": -current,
+        "v(supply)": np.full_like(time, vdd),
+        "i(vsupply)": np.full_like(time, -core_amps),
+    }
+
+
+DRAIN = {63: 0.08, 19: 0.026, 20: 0.028, 21: 0.03}
+
+
+def test_backoff_plan_rises_one_code_at_a_time_and_ends_at_full_code():
+    changes, windows, end = backoff.plan((19, 20, 21))
+    clock = 8 / F0
+    assert changes == [(0.0, 18), (pytest.approx(2.5 * clock), 19), (pytest.approx(4.5 * clock), 20),
+                       (pytest.approx(6.5 * clock), 21), (pytest.approx(8.5 * clock), 63)]
+    assert windows[19] == pytest.approx(6 * clock - 4 / F0)
+    assert windows[21] == pytest.approx(10 * clock - 4 / F0)
+    assert windows[63] == pytest.approx(13 * clock - 4 / F0)
+    assert 18 not in windows
+    assert end == pytest.approx(13 * clock + 20e-12)
+    for codes in ((19, 63), (20, 19), (19, 21), (19,), (0, 1)):
+        with pytest.raises(ValueError):
+            backoff.plan(codes)
+
+
+@pytest.mark.parametrize("half_at, expected", [(19.6, 20), (20.4, 20), (20.6, 21), (19.4, 19)])
+def test_backoff_reads_the_nearest_code_and_its_efficiency(half_at, expected):
+    # amplitude linear in code, with half of code 63's at code half_at
+    full = 1.6
+    amplitudes = {code: full * code / (2 * half_at) for code in (19, 20, 21)} | {63: full}
+    found = backoff.summary(backoff.code_figures(backoff_vectors(amplitudes, DRAIN), backoff.plan((19, 20, 21))[1]))
+    assert found["backoff_code"] == expected
+    pout_w = amplitudes[expected] ** 2 / 100
+    assert found["de_backoff_pct"] == pytest.approx(100 * pout_w / (1.2 * DRAIN[expected]), rel=2e-3)
+    assert found["de_all_backoff_pct"] == pytest.approx(100 * pout_w / (1.2 * (DRAIN[expected] + 0.05)), rel=2e-3)
+    assert found["pout_full_dbm"] == pytest.approx(10 * math.log10(full**2 / 100 / 1e-3), abs=0.01)
+    assert found["backoff_db"] == pytest.approx(20 * math.log10(full / amplitudes[expected]), abs=0.01)
+    assert found["de_pct_code19"] == pytest.approx(100 * amplitudes[19] ** 2 / 100 / (1.2 * 0.026), rel=2e-3)
+
+
+def test_backoff_fails_when_the_codes_miss_6_db_or_a_reading_is_bad():
+    windows = backoff.plan((19, 20, 21))[1]
+    # every code above half amplitude: 6 dB lies under code 19
+    amplitudes = {63: 1.6, 19: 1.0, 20: 1.1, 21: 1.2}
+    with pytest.raises(measure.MeasureError, match="outside codes 19 to 21"):
+        backoff.summary(backoff.code_figures(backoff_vectors(amplitudes, DRAIN), windows))
+    amplitudes = {63: 1.6, 19: 0.75, 20: 0.8, 21: 0.85}
+    with pytest.raises(measure.MeasureError, match="code 20"):
+        backoff.code_figures(backoff_vectors(amplitudes, {**DRAIN, 20: 0.0}), windows)
+    vectors = backoff_vectors(amplitudes, DRAIN)
+    del vectors["i(vsupply_pa)"]
+    with pytest.raises(raw.RawError):
+        backoff.code_figures(vectors, windows)
+    with pytest.raises(measure.MeasureError):
+        backoff.summary({63: (1.6, 0.08, 0.05)})
