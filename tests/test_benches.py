@@ -392,3 +392,101 @@ def test_backoff_fails_when_the_codes_miss_6_db_or_a_reading_is_bad():
         backoff.code_figures(vectors, windows)
     with pytest.raises(measure.MeasureError):
         backoff.summary({63: (1.6, 0.08, 0.05)})
+
+
+def powerup_vectors(ramp=5e-9, vdd=1.26, lift=0.008, peak=1.30, ready_after=7e-9, amplitude=1.5, drain_peak=2.5):
+    moments = powerup.timing(ramp)
+    time = np.linspace(0, moments["stop"], int(moments["stop"] * F0 * 100) + 1)
+    quiet = np.zeros_like(time)
+    up = lambda start, stop, level: level * np.clip((time - start) / (stop - start), 0, 1)
+    supply = up(powerup.VDD_ON_S, moments["vdd_up"], vdd)
+    drain = up(moments["drain_on"], moments["drain_up"], vdd)
+    drain += lift * np.exp(-(((time - moments["enable"] - 3e-9) / 1e-9) ** 2))
+    drain += (peak - vdd) * np.exp(-(((time - moments["drain_up"] - 2e-9) / 1e-9) ** 2))
+    ready = 0.05 + up(moments["drain_on"] + ready_after, moments["drain_on"] + ready_after + 100e-12, vdd - 0.05)
+    carrier = lambda delay: vdd * (np.mod(time * F0 - delay, 1.0) < 0.5)
+    vectors = {
+        "time": time,
+        "v(supply)": supply,
+        "v(vdd)": supply,
+        "v(vdd_pa)": drain,
+        "v(vss)": quiet,
+        "v(ready)": ready,
+        "v(en)": up(moments["enable"], moments["enable"] + 50e-12, vdd),
+        "i(vsupply_pa)": 2e-3 * (time < moments["drain_on"]),
+        "v(vpre)": supply - 0.1,
+        "v(rf_out)": np.where(time > moments["drain_up"], amplitude, 0.0) * np.cos(2 * math.pi * F0 * time),
+        "v(lo_p)": carrier(0.0),
+        "v(lo_n)": carrier(0.5),
+        "v(dpcell)": 1.2 + (drain_peak - 1.2) * np.sin(2 * math.pi * F0 * time),
+        "v(dncell)": 1.2 - (drain_peak - 1.2) * np.sin(2 * math.pi * F0 * time),
+    }
+    for name in ("lopcell", "loncell", "prpcell", "prncell", "vsscell"):
+        vectors[f"v({name})"] = quiet + (0.0 if name == "vsscell" else 0.6)
+    for group in ("xon", "xoff"):
+        for side in "pn":
+            for name in array.INNER:
+                vectors[f"v({group}.{name}{side})"] = quiet + 0.6
+            vectors[f"v({group}.source{side})"] = quiet + 0.3
+            vectors[f"v({group}.preg{side})"] = supply - 0.05
+    for side, lo in (("p", "v(lo_p)"), ("n", "v(lo_n)")):
+        vectors[full_post.carrier_input_node(side, "first", "")] = vdd - vectors[lo]
+        vectors[full_post.carrier_input_node(side, "gated", "")] = vdd - vectors[lo]
+        vectors[full_post.carrier_input_node(side, "stack", "")] = supply
+    return vectors
+
+
+def test_powerup_figures_from_known_waveforms():
+    found = powerup.figures(powerup_vectors(), 5e-9)
+    assert found["vdd_pa_lift_v"] == pytest.approx(0.008, abs=2e-4)
+    assert found["vdd_pa_peak_v"] == pytest.approx(1.30, abs=2e-3)
+    assert found["vdd_pa_average_peak_v"] == pytest.approx(1.30, abs=2e-3)
+    assert found["vdd_average_peak_v"] == pytest.approx(1.26, abs=1e-3)
+    assert found["vdd_pa_back_ma"] == pytest.approx(2.0)
+    assert found["ready_low_v"] == pytest.approx(0.05, abs=1e-3)
+    assert found["ready_rise_ns"] == pytest.approx(7.05, abs=0.01)
+    assert found["en63_high_v"] == pytest.approx(1.26, abs=1e-3)
+    assert found["precharge_vsgp_v"] == pytest.approx(-0.05, abs=1e-3)
+    assert found["hv_vds_max_v"] == pytest.approx(2.5 - 0.3, abs=2e-3)
+    assert found["lv_input_v_max_v"] == pytest.approx(1.26, abs=1e-3)
+    assert found["pout_dbm"] == pytest.approx(10 * math.log10(1.5**2 / 100 / 1e-3), abs=0.02)
+
+
+@pytest.mark.parametrize("group, side", [("xon", "n"), ("xoff", "p")])
+def test_powerup_stress_takes_either_group_and_the_inputs(group, side):
+    vectors = powerup_vectors()
+    vectors[f"v({group}.source{side})"] = vectors[f"v({group}.source{side})"] - 0.4
+    vectors[f"v({group}.preb{side})"] = vectors[f"v({group}.preb{side})"] * 0 - 0.1
+    found = powerup.figures(vectors, 5e-9)
+    assert found["hv_vds_max_v"] == pytest.approx(2.5 - (0.3 - 0.4), abs=2e-3)
+    assert found["lv_all_v_max_v"] == pytest.approx(1.26 + 0.1, abs=2e-3)
+    assert found["lv_array_v_max_v"] == pytest.approx(1.26 + 0.1, abs=2e-3)
+    vectors["v(vss)"] = vectors["v(vss)"] - 0.2
+    found = powerup.figures(vectors, 5e-9)
+    assert found["lv_all_v_max_v"] == pytest.approx(1.26 + 0.2, abs=2e-3)
+    assert found["lv_input_v_max_v"] == pytest.approx(1.26 + 0.2, abs=2e-3)
+    assert found["lv_array_v_max_v"] == pytest.approx(1.26 + 0.1, abs=2e-3)
+
+
+def test_powerup_cycle_average_removes_the_carrier_ripple():
+    time = np.linspace(0, 20e-9, 20001)
+    ripple = 1.25 + 0.06 * np.sin(2 * math.pi * F0 * time) + 0.01 * np.exp(-(((time - 10e-9) / 2e-9) ** 2))
+    assert powerup.cycle_average_peak(time, ripple, 0, 20e-9) == pytest.approx(1.26, abs=5e-4)
+    assert powerup.cycle_average_peak(time, -ripple, 0, 20e-9) == pytest.approx(-1.25, abs=5e-4)
+    with pytest.raises(measure.MeasureError):
+        powerup.cycle_average_peak(time, ripple, 19.9e-9, 20e-9)
+
+
+def test_powerup_fails_without_ready_an_enable_or_the_whole_run():
+    with pytest.raises(measure.MeasureError, match="ready never rises"):
+        powerup.figures(powerup_vectors(ready_after=40e-9), 5e-9)
+    vectors = powerup_vectors()
+    vectors["v(en)"] = vectors["v(en)"] * 0.5
+    with pytest.raises(measure.MeasureError, match="enable"):
+        powerup.figures(vectors, 5e-9)
+    with pytest.raises(measure.MeasureError, match="before the sequence"):
+        powerup.figures(powerup_vectors(), 8e-9)
+    vectors = powerup_vectors()
+    del vectors["v(xoff.prebn)"]
+    with pytest.raises(raw.RawError):
+        powerup.figures(vectors, 5e-9)
