@@ -24,6 +24,8 @@ from polar_pa import measure, netlist, raw, reduced  # noqa: E402
 CARRIER_HZ = reduced.CARRIER_HZ
 CLOCK_S = reduced.CLOCK_S
 CODE = 63
+# At fast, 90 ns was the shortest ramp tried that kept the one-cycle means of vdd and vdd_pa
+# under 1.26 V at both temperature ends; 75 ns gave 1.262 V on vdd_pa at -20 C.
 RAMP_S = 100e-9
 VDD_ON_S = 0.5e-9
 ENABLE_AFTER_S = 1e-9  # the decoder out of reset once vdd is up
