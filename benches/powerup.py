@@ -73,13 +73,11 @@ def deck(header, cells, ramp):
     """The reduced circuit's deck with ramped supplies, a supply-scaled carrier and the enable after vdd."""
     moments = timing(ramp)
     text = reduced.deck(header, cells, CODE, stop_clocks=moments["stop"] / CLOCK_S, save=probes())
-    parts = [(netlist.sources(CARRIER_HZ), sources(ramp))]
+    if text.count(netlist.sources(CARRIER_HZ)) != 1:
+        raise ValueError("the reduced circuit's deck no longer holds its supply block")
+    text = text.replace(netlist.sources(CARRIER_HZ), sources(ramp))
     enable = (f"venable_unit enable_unit 0 pwl(0 0 {moments['enable']:.6e} 0 {moments['enable'] + 50e-12:.6e} 1)\n"
               "ben enable vss v=v(vdd,vss)*v(enable_unit)")
-    for old, new in parts:
-        if text.count(old) != 1:
-            raise ValueError("the reduced circuit's deck no longer holds its supply block")
-        text = text.replace(old, new)
     text, count = re.subn(r"(?m)^ven enable .*$", lambda _: enable, text)
     if count != 1:
         raise ValueError("the reduced circuit's deck no longer holds its enable source")

@@ -8,7 +8,7 @@ import full_post
 import model as model_bench
 import powerup
 import sweep
-from polar_pa import array, blocks, measure, raw
+from polar_pa import array, blocks, measure, raw, reduced
 
 F0 = 2.44e9
 
@@ -490,3 +490,24 @@ def test_powerup_fails_without_ready_an_enable_or_the_whole_run():
     del vectors["v(xoff.prebn)"]
     with pytest.raises(raw.RawError):
         powerup.figures(vectors, 5e-9)
+
+
+def test_decks_return_the_core_and_the_secondary_through_their_own_bonds():
+    changes, _, end = backoff.plan((19, 20, 21))
+    whole = sweep.deck("header.spice", "cells.spice", "", changes, end)
+    assert "xpa vdd_pa vdd vss vss_rf lo_p" in whole
+    grouped = reduced.deck("header.spice", "cells.spice", 32)
+    assert "xout dp dn vdd_pa rf_out vss vss_rf pa_network" in grouped
+    assert "xcarrier lo_p lo_n lop lon vdd vss ready" in grouped
+    for text in (whole, grouped):
+        assert "lbond bond 0 0.3n" in text and "lbond_rf bond_rf 0 0.3n" in text
+        assert "rload rf_out 0 50" in text
+
+
+def test_powerup_deck_ramps_both_supplies_on_the_reduced_circuit():
+    text = powerup.deck("header.spice", "cells.spice", 100e-9)
+    assert text.startswith("* polar_pa power-up on the reduced circuit")
+    assert "vsupply supply 0 pwl(0 0 5.000000e-10 0 1.005000e-07 {vdd})" in text
+    assert "vsupply_pa supply_pa 0 pwl(0 0 1.105000e-07 0 2.105000e-07 {vdd})" in text
+    assert "ben enable vss v=v(vdd,vss)*v(enable_unit)" in text
+    assert "ven enable" not in text and "write powerup.raw" in text
