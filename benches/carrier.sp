@@ -6,7 +6,7 @@ polar_pa carrier_buf driving the drawn carrier and pre-charge lines into the cel
 
 .param flo=2.44e9 tlo={1/flo} edge=25p
 
-* supplies through package and bond wire, vss through its down bonds
+* supplies through package and bond wire, vss and vss_rf through their own down bonds
 vsupply supply 0 {vdd}
 rfeed supply feed 0.1
 lfeed feed vdd 1n
@@ -15,6 +15,10 @@ rfeed_pa supply_pa feed_pa 0.1
 lfeed_pa feed_pa vdd_pa 1n
 rbond vss bond 0.02
 lbond bond 0 0.3n
+cpad vss 0 2p
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p
 
 * carrier, 50 ohm sources
 vlo_p lo_p_source 0 pulse(0 {vdd} 0 {edge} {edge} {tlo/2-edge} {tlo})
@@ -38,7 +42,7 @@ xon vdd lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_u
 xoff vsscell lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell pa_unit m=32
 
 * tuned network, load and decoupling
-xout dp dn vdd_pa rf_out vss pa_network
+xout dp dn vdd_pa rf_out vss vss_rf pa_network
 rload rf_out 0 50
 xdecap vdd vss pa_decap
 

@@ -129,8 +129,10 @@ def deck(header, cells, variant, code):
 {netlist.sources(CARRIER_HZ)}
 rbond vss bond 0.02
 lbond bond 0 0.3n
+cpad vss 0 2p
 rbond_rf vss_rf bond_rf 0.02
 lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p
 
 * trunk, bias, the pre-charge lines' drawn trees, drain buses and ground grid
 xtrunk lo_p lo_n lop lon vdd vss ready prp prn drive_trunk
