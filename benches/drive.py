@@ -37,11 +37,12 @@ class Variant:
     line_pf: float | None = None
     row_buffer: tuple | None = None
     driver_n_um: float | None = None
+    switch_um: float | None = None
 
 
 # The drawn trees and lines, the trunk without its output keepers, a tree of 5 ohm and 1 pF a line
-# with and without them, one cross-coupled inverter pair a row fed from the trunk, and a stronger
-# driver pull-down in the cell.
+# with and without them, one cross-coupled inverter pair a row fed from the trunk, a stronger
+# driver pull-down in the cell, and a wider switch.
 VARIANTS = {
     "drawn": Variant(),
     "no_keepers": Variant(keepers=False),
@@ -51,6 +52,8 @@ VARIANTS = {
     "rows_large": Variant(row_buffer=(39.6, 18.0)),
     "driver": Variant(driver_n_um=9.0),
     "tree_driver": Variant(tree_ohm=5.0, line_pf=1.0, driver_n_um=9.0),
+    "switch": Variant(switch_um=32.0),
+    "switch_driver": Variant(switch_um=32.0, driver_n_um=9.0),
 }
 
 # Each row's p line comes from the trunk's n line through one inverter and the other way round, so
@@ -112,6 +115,12 @@ def cells_text(cells, variant):
                               rf"\1 w={width:g}u l=\2 ng={round(width / 3)}", unit)
         if count != 2:
             raise ValueError("the cell's driver pull-downs were not found")
+    if variant.switch_um:
+        width = variant.switch_um
+        unit, count = re.subn(r"(?m)^(XM(?:8|22) \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=(\S+) ng=\d+",
+                              rf"\1 w={width:g}u l=\2 ng={round(width / 2)}", unit)
+        if count != 2:
+            raise ValueError("the cell's switches were not found")
     return reduced.grouped_cells(trunk + "\n" + unit)
 
 

@@ -620,6 +620,134 @@ platform has one extraction rules file, so both corners use nominal parasitics. 
 `make lvs` fails as installed and is not run. OpenROAD 26Q2 hands Tcl a handle, not a list, from
 getAllMarkers of a marker category, so the marker count uses getMarkerCount.
 
+## The drive path, the returns and the redrawn array
+
+A review of the drawn array put most of the misses at ss, 1.14 V and 85 C on the path from lo_p to
+the 126 switch gates, on the drawn drain loads and on benches that did not see them. This round
+changed the benches first, then the drawing, then the network, and ran the pre-charge decision on
+the result. Figures in this section are from `signoff sim` runs of the named bench at the named
+corner, on the extracted array unless a line says schematic.
+
+### Benches that read the wrong thing
+
+- **Ground.** vss and the load returned to node 0 in every bench. vss now returns through 0.3 nH and
+  0.02 ohm of bonds with 2 pF of pads, and the secondary's cold end and its MIM return on a port of
+  their own, vss_rf, with bonds of their own. Without the pads the sweep's deck stopped at the reset
+  edge at slow and 85 C ("timestep too small" on vdd). A scratch run with vss_rf tied to vss on the
+  die put 119 mV at 2.44 GHz on the core's vss and 1.546 V across the first carrier inverter at
+  fast and -20 C. With its own return the core's vss carries 0.8 mV. At slow and 85 C the returns
+  moved output from 12.56 to 12.45 dBm, drain efficiency from 28.4 to 29.0% and the 63 to 32 phase
+  step from 2.0 to 5.2 deg.
+- **Carrier bench.** It loaded each line with 1.5 pF to ground and measured 2 to 4 ns after a cold
+  start. It now drives the lines' extracted capacitance with its coupling (tools/carrier_lines.py
+  writes it from the merged extraction, lop to prp being the largest part) behind the drawn trees'
+  resistance, runs 20 ns, and measures skew and duty at the switch gates of two enabled cells that
+  have their own mismatch draws. On the first drawing at tt this showed the systematic skew that
+  the review expected on the lines (4.9 to 10.3 ps over 20 samples, from lon's extra 200 fF), and
+  at the gates a duty of 56.5 to 62.8%, so each cell's two switches overlap. At slow 13 of 20
+  samples had a gate that never crossed half the supply. A sample costs about half a CPU minute.
+- **Power-up.** The bench printed no stress and ramped the supplies in 2 ns, which overshot vdd_pa
+  to about 1.45 V. benches/powerup.py now ramps both supplies over 100 ns on the reduced circuit
+  (the whole circuit would cost about an hour of CPU), prints cascode and thin-oxide peaks, and runs
+  at fast at both temperature ends. 90 ns is the shortest ramp tried that keeps the one-cycle mean
+  of vdd and vdd_pa at or under 1.26 V at both ends.
+- **Back-off at ss and 85 C.** The locked slow corner is cold, and the sweep is the only bench that
+  reads back-off efficiency. benches/backoff.py holds codes 18 to 21 for two clocks each on the
+  whole circuit, with a project row at 18%. Codes that step down from 63 read about 3 points high
+  while the vdd_pa feed rings, so the codes rise one at a time and code 63 comes last.
+- **Full bench prints.** Switch-gate edges (10 to 90% of each gate's own swing) of a near and a far
+  cell at codes 63 and 32, and the share of the period in which both gates stand above the switch's
+  threshold (a diode-connected copy at 100 nA a square, 0.38 to 0.42 V over the corners). A
+  half-supply level gives about half as much overlap on the same waveforms.
+- **Carrier delay.** The network term took a small lead of rf_out as nearly a whole period, which
+  was the 929 ps at slow and 85 C that the datasheet corrected by hand. It is now wrapped into half
+  a period either side of zero, and the buffer and driver delays are timed edge by edge in the
+  code-63 window, the first edge after the carrier starts only setting the count of whole periods.
+  The decoder's co-simulation view takes its flop delays and edges from the Liberty of the nearest
+  characterised corner, chosen by the corner's supply.
+
+### The redrawn array
+
+| figure, merged extraction | first drawing | redrawn |
+|---|---|---|
+| dp / dn wiring (pF) | 2.168 / 2.185 | 1.718 / 1.737 |
+| dp to cascode sources / to vcas (fF) | 706 / 324 | 343 / 242 |
+| largest enable-to-enable coupling (fF) | 62.2 | 4.0 |
+| lop / lon to the enables (fF) | 49 / 301 | 42 / 45 |
+| lop / lon tree (ohm) | 12.81 / 13.16 | 4.61 / 4.63 |
+| lop / lon lines (pF) | 1.49 / 1.69 | 1.18 / 1.25 |
+| cells whose devices differ in junction area | 40 of 128 cascode sides | 0 |
+| area (um2) | 261,135 | 281,950 |
+
+The cascode's metal3 plates now cover their own stripes only. The generator's full-length metal2
+stripes were most of the drain-to-source coupling, so the cascode is generated without stripe vias
+and gets its via1 by hand over half of each stripe. That took 0.45 pF off each drain, not the 1 pF
+of the estimate: what remains is the cascode's own interlaced metal1 and the TopMetal1 strap (about
+0.5 pF to vss). lon's extra load came from the enable's metal3 line 0.3 um beside lon in every cell,
+not from the fan under its tree, and the lines are now ordered lop, prp, prn, lon with the enable in
+the middle and a vss track beside every enable. The lop and lon trees are two half trees from
+TopMetal2 risers, without the via stack and stub at the root, and meet 5 ohm but not 1 pF (lop
+couples 361 fF to prp, in phase). The two drain leads have equal length. The merged extraction
+sums junction areas over each device's fingers, and tests/test_extract.py holds every cell's
+devices to equal areas.
+
+Not done in the drawing: full-cell dummies (they need every dummy net on vss for LVS, and the
+extraction shows no edge pattern), the NAND and driver against the switch (the carrier channel would
+have to move below the PMOS rows, which moves the tree's metal5 band onto the vpre line), and the
+fixed floorplan table in place of the procedures in layout/pa_array.tcl. They are on the pending
+list.
+
+With the network as fitted to the first drawing, the redrawn array gave less, not more: 12.44 dBm
+and 27.7% at slow and 85 C, and 3.16 V of cascode stress at fast and -20 C (2.96 V before), because
+the network was tuned by 2.17 pF drains.
+
+### The drive options
+
+benches/drive.py (`make drive-study`) runs the options side by side on the schematic cells, the
+extracted lines and the drawn trees at the slow corner's hot end: code 63 and code 32, one cell
+probed, the rest grouped. Its output reads about 0.7 dB under the whole circuit, so only the
+differences count. On the first drawing's lines (CPU 4.3 minutes for the 16 runs):
+
+| option, slow 85 C | lop high (V) | gate rise / fall (ps) | overlap 63 / 32 (%) | output 63 (dBm) | drain efficiency 63 (%) | vdd (mW) |
+|---|---|---|---|---|---|---|
+| drawn tree, keepers at the outputs | 1.00 | 91 / 79 | 21.2 / 20.5 | 11.87 | 25.3 | 93.1 |
+| trunk without output keepers | 0.99 | 92 / 78 | 14.0 / 6.2 | 11.75 | 26.5 | 90.5 |
+| 5 ohm, 1 pF tree | 1.06 | 88 / 75 | 20.2 / 19.5 | 11.98 | 25.2 | 93.6 |
+| 5 ohm, 1 pF tree, no output keepers | 1.06 | 88 / 74 | 17.5 / 13.8 | 11.94 | 25.6 | 91.1 |
+| row buffer pair, 26.4/12 um | 1.09 | 91 / 87 | 54.1 / 83.7 | 11.85 | 17.6 | 97.0 |
+| row buffer pair, 39.6/18 um | 1.12 | 90 / 79 | 41.0 / 41.4 | 12.15 | 21.1 | 104.4 |
+| cell driver pull-down 9 um | 1.00 | 95 / 70 | 13.5 / 12.2 | 11.75 | 26.5 | 94.8 |
+| 5 ohm tree and 9 um pull-down | 1.06 | 91 / 66 | 12.9 / 12.1 | 11.87 | 26.4 | 95.6 |
+
+The switch gates reach both rails at this corner with every option, so the review's picture of a
+gate that never completes its edge holds at code 32 on the old bench's lumped load, not on the
+drawn lines. The row buffers fed from the trunk add one inverting stage, which turns the trunk's
+short high phase into a long one on both rows' lines, and the cells then overlap for 40 to 80% of
+the period while vdd rises by 4 to 11 mW. A row buffer needs a duty-correcting stage to pay, and
+we did not build one. The low-resistance tree gives 0.1 dB, and the overlap follows the cell's own
+NAND and driver and the output keepers more than the lines. The drawn trees now meet 5 ohm, and the
+trunk keeps its keepers, because without them the skew under mismatch grew in the earlier rounds
+(5.0 to 5.4 ps).
+
+### The network on the redrawn drains
+
+The array bench (benches/array.sp, extracted array alone, lines driven through 20 ohm) was copied
+into scratch decks that hold code 63 for about 4 ns and code 32 for about 4 ns, with the
+transformer's parameters swept. Against the whole circuit it read within 0.05 dB at slow and 85 C,
+so it was used to choose and the full bench to confirm. On the redrawn array at slow and 85 C:
+
+| kh, c2 (pF), l2 (nH) | output 63 (dBm) | 63 to 32 step (deg) |
+|---|---|---|
+| 0.20, 7.0, 0.35 (first drawing's fit) | 12.46 | -7.9 |
+| 0.20, 8.0, 0.35 | 12.78 | 0.7 |
+| 0.30, 8.0, 0.35 | 12.96 | 3.3 |
+| 0.35, 8.0, 0.35 | 12.90 | 5.2 |
+| 0.40, 8.0, 0.35 | 12.74 | 7.2 |
+
+(The first row is from the partly redrawn array, before the new trees.) l2 of 0.30 or 0.40 nH with
+c2 set for the same resonance gave 0.2 to 0.5 dB less. At fast and -20 C, 0.30 and 8.0 pF gave
+15.63 dBm and a 5.3 deg step.
+
 ## Open
 
 The output and efficiency at slow and 85 C, the thin-oxide peak at the enables, the unit cell's
