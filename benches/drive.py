@@ -77,9 +77,13 @@ def subcircuit(text, name):
     return found[0]
 
 
-def tree_ohms():
+def wire_ohms():
+    """The drawn wires' resistances by name (busp, grid, treelop, ...), from pa_array_wires."""
     wires = (SPICE / "pa_array_wires.spice").read_text()
-    return {side: float(re.search(rf"xtree{side} \S+ \S+ Rparasitic r=([\d.]+)", wires)[1]) for side in ("lop", "lon")}
+    found = {name: float(value) for name, value in re.findall(r"(?m)^x(\w+) \S+ \S+ Rparasitic r=([\d.]+)", wires)}
+    if len(found) != 7:
+        raise ValueError(f"pa_array_wires gives {len(found)} resistances, not 7")
+    return found
 
 
 def lines(line_pf):
@@ -125,8 +129,8 @@ def cells_text(cells, variant):
 
 
 def deck(header, cells, variant, code):
-    ohms = tree_ohms()
-    tree = {side: variant.tree_ohm or ohms[side] for side in ohms}
+    ohms = wire_ohms()
+    tree = {side: variant.tree_ohm or ohms["tree" + side] for side in ("lop", "lon")}
     top = f"""* polar_pa carrier drive option at code {code}
 .include {header}
 .include {cells}
@@ -146,11 +150,11 @@ cpad_rf vss_rf 0 2p
 * trunk, bias, the pre-charge lines' drawn trees, drain buses and ground grid
 xtrunk lo_p lo_n lop lon vdd vss ready prp prn drive_trunk
 xbias vdd vcas vss vdd_pa vpre ready casc_bias
-rtreeprp prpcell prp 12.4
-rtreeprn prncell prn 12.7
-rbusp dpcell dp 0.37
-rbusn dncell dn 0.32
-rgrid vsscell vss 0.18
+xtreeprp prpcell prp Rparasitic r={ohms['treeprp']}
+xtreeprn prncell prn Rparasitic r={ohms['treeprn']}
+xbusp dpcell dp Rparasitic r={ohms['busp']}
+xbusn dncell dn Rparasitic r={ohms['busn']}
+xgrid vsscell vss Rparasitic r={ohms['grid']}
 xout dp dn vdd_pa rf_out vss vss_rf pa_network
 rload rf_out 0 50
 xdecap vdd vss pa_decap
@@ -160,7 +164,7 @@ xthreshold threshold threshold vss vss sg13_lv_nmos w=24u l=0.13u ng=12 m=1
     enabled, disabled = code, ROWS * ROWS - code
     if variant.row_buffer is None:
         body = f"""rtreelop lopcell lop {tree['lop']}
-rtreelon loncell lon {tree['lon']}
+xtreelon loncell lon Rparasitic r={tree['lon']}
 xlines lopcell loncell prpcell prncell dpcell dncell vdd vcas vpre vsscell carrier_lines
 xcell vdd lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell drive_unit
 xon vdd lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell drive_unit m={enabled - 1}
@@ -173,8 +177,8 @@ xoff vsscell lopcell loncell prpcell prncell dpcell dncell vcas vpre vdd vsscell
         row_on = round(enabled / ROWS)
         body = ROW_BUFFER.format(wp=width_p, wn=width_n, fp=max(1, round(width_p / 3.3)), fn=max(1, round(width_n / 3)),
                                  kp=width_p / 5, kn=width_n / 5) + f"""
-rtreelop loptrunk lop {tree['lop']}
-rtreelon lontrunk lon {tree['lon']}
+xtreelop loptrunk lop Rparasitic r={tree['lop']}
+xtreelon lontrunk lon Rparasitic r={tree['lon']}
 xlines loptrunk lontrunk prpcell prncell dpcell dncell vdd vcas vpre vsscell carrier_lines_half
 xrow loptrunk lontrunk lopcell loncell vdd vsscell row_buffer
 xrowload lopcell loncell vsscell row_lines

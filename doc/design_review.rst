@@ -106,7 +106,7 @@ Second review
      - tools/pa_wires.py writes the series resistance of dp, dn, vss and the four carrier
        trees from the drawn widths, lengths and vias into spice/pa_array_wires.spice as kit
        Rparasitic elements (drain buses 0.37 and 0.32 ohm, ground 0.18 ohm, carrier trees
-       12.4 to 13.2 ohm), and the top level places them between the extracted array and the
+       12.4 to 13.2 ohm on the first drawing, 4.6 ohm for lop and lon on the redrawn one), and the top level places them between the extracted array and the
        rest.
      - ``full`` and ``sweep`` on the extracted array; ``make`` rebuilds the wire file from the
        drawing and compares it.
@@ -220,3 +220,217 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - A detector in casc_bias (a divider of vdd_pa into two inverters) holds the pre-charge
        lines high, and so every pre-charge PMOS off, until the drain supply is up.
      - ``powerup`` at fast (vdd_pa_lift_v).
+
+Review of the drawn array
+-------------------------
+
+The landed design was read as a whole (netlists, layout script, merged extraction, benches and the
+model) with hand calculation and small linear models. Cases 22 to 30 concern the drawn array and
+its benches, cases 31 to 35 the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - 22
+     - Drive at ss, 1.14 V, 85 C. lop carried 2.8 pF behind about 35 ohm (22 ohm of a last stage
+       fighting its keepers, 12.8 ohm of tree), and the cells' switches overlapped: 12.56 dBm
+       and 28.4%.
+     - high
+     - The lop and lon trees are redrawn as two half trees from TopMetal2 risers (4.6 ohm, 1.2 pF a
+       line). benches/drive.py set the options side by side on the drawn lines: a keeper-free
+       trunk, a 5 ohm tree and row buffers each moved the output by 0.1 dB or less, and a row
+       buffer fed from the trunk raised the overlap to 40 to 80%, so none was built. The NAND
+       and driver are not yet placed against the switch. The row is still missed (pending
+       list).
+     - ``full`` at slow 85 C (pout_full, de_full), with the switch-gate edges and overlap printed at
+       codes 63 and 32; ``make drive-study``.
+   * - 23
+     - Power. The pre-charge costs about 42 mW of the 117 mW on vdd, and its rail current is 0 mA at
+       slow. Total DC power at tt sat at 194.5 mW.
+     - high
+     - Decided by case 36: the pre-charge stays. The bleed is not yet a clamp (pending list).
+     - ``full`` at tt (pdc_total_typ, de_all_pct).
+   * - 24
+     - Back-off efficiency at ss, 1.14 V, 85 C was never judged, because the locked slow corner is
+       cold.
+     - high
+     - benches/backoff.py holds codes 18 to 21 for two clocks each on the whole circuit at that
+       point, with a project row at 18%. It is missed (pending list).
+     - ``backoff`` (de_backoff_slow_hot).
+   * - 25
+     - Carrier bench. Each line was loaded with 1.5 pF to ground and measured after a cold start, so
+       lop's coupling to prp and lon's extra 250 fF were unseen.
+     - medium
+     - The bench drives the extracted lines with their coupling (tools/carrier_lines.py), runs 20 ns
+       and measures at the switch gates of two cells. The enable line beside lon was moved,
+       and lon now carries 68 fF more than lop.
+     - ``carrier`` at every corner, 20 samples (carrier_skew, carrier_duty).
+   * - 26
+     - Ideal ground. vss and the load returned to node 0 in every bench.
+     - medium
+     - vss returns through 0.3 nH and 0.02 ohm of bonds with 2 pF of pads in every whole-circuit
+       bench, and the secondary through its own (case 38).
+     - ``full`` at fast -20 C (stress_lv_all, stress_hv); tests of the generated decks.
+   * - 27
+     - Power-up. The bench printed no stress, ran at fast 85 C only, and its 2 ns ramp overshot
+       vdd_pa.
+     - medium
+     - benches/powerup.py ramps both supplies over 100 ns on the reduced circuit at fast at both
+       temperature ends and prints cascode and thin-oxide peaks. The datasheet states a ramp
+       of at least 90 ns.
+     - ``powerup`` (powerup_lift and its printed peaks).
+   * - 28
+     - Drawn loads. The cascode's metal3 plates faced each other and the vcas line sat 0.3 um from
+       the drain plate, and neighbouring enables coupled 60 fF.
+     - high
+     - Plates over their own stripes and the drain band 0.9 um from vcas: 2.17 to 1.72 pF a drain. A
+       vss track beside every enable: 62 to 4 fF. The thin-oxide row is still missed, now at
+       the carrier inputs and the carrier-load node (pending list).
+     - Extraction figures in the design notes; ``full`` at fast -20 C (stress_lv_all).
+   * - 29
+     - Merged extraction. Identical cells carried different junction areas.
+     - medium
+     - tools/pa_extract.py sums the areas over each device's fingers.
+     - tests/test_extract.py on the merged netlist that CI builds.
+   * - 30
+     - Carrier delay. A small lead of rf_out read as nearly a period, the first edge was taken at
+       code 0, and the flops had typical delays at every corner.
+     - medium
+     - The network term is wrapped into half a period either side of zero, the buffer and driver are
+       timed in the code-63 window, and the decoder view takes each corner's flop delays.
+     - tests/test_measure.py (a small lead and lag, a buffer longer than a period); ``full`` at slow
+       85 C (carrier_delay_ps).
+   * - 31
+     - Model agreement. The eight-code run reads 1.0 to 1.5 ns after the cells switch while the
+       network settles with a 0.9 ns time constant.
+     - high
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 32
+     - Envelope memory. The same 0.9 ns is real memory at 305 MS/s, which the EVM model treats as a
+       pure delay.
+     - medium
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 33
+     - Model parameters. R_u and I_lim come from a DC sweep with the gate fully on, and the factor 2
+       in k0 is fitted.
+     - medium
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 34
+     - EVM table. The table comes from the reduced circuit, which differs from the whole circuit by
+       up to 0.8 dB at tt and 3.1 dB at slow.
+     - high
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 35
+     - Timing and tests. The phase-after-amplitude rule is unstated, and the block conversions, the
+       agreement window, the clipping level and the worst-of-eight pick have no tight tests.
+     - medium
+     - Not yet built.
+     - Not yet covered; on the pending list.
+
+Review of the revision after the drawn array
+--------------------------------------------
+
+The revision that followed (a carrier regenerated in each row, a return of its own for the
+secondary, the pre-charge decided on the redrawn array) was broken on paper once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - 36
+     - The pre-charge judged on the first drawing. The redraw takes drain capacitance off and the
+       stronger drive adds swing, so a pass at 3.3 V there could be 3.5 to 3.7 V on the
+       redrawn array.
+     - high
+     - The run was made on the redrawn array with the refitted network and the new returns, pre-
+       charge held off (ready tied low in a copy), at fast at both temperature ends: 3.45 V
+       of cascode drain-source at -20 C against 3.26 V with it, and 28.0% drain efficiency at
+       85 C. Over the 3.3 V aim, so the pre-charge stays. Row buffers were not built (case
+       22).
+     - ``full`` at fast -20 C and 85 C (stress_hv, de_full); the runs in the design notes.
+   * - 37
+     - Row buffers worsen skew, since each uncoupled stage adds its own L draw.
+     - medium
+     - No row buffers were built. The trunk keeps its cross-coupled output keepers.
+     - ``carrier`` at every corner, 20 samples (carrier_skew).
+   * - 38
+     - vss carries the load current. With one ground, 15.56 dBm puts about 170 mV at 2.44 GHz on the
+       core's vss.
+     - medium
+     - The secondary and its MIM return on vss_rf with bonds of their own: 0.8 mV on the core's vss,
+       against 119 mV with one return in a scratch run. The carrier inputs join the thin-
+       oxide figure.
+     - ``full`` at fast -20 C (stress_lv_all, which now counts carrier_buf's input devices).
+   * - 39
+     - A pre-charge timed from row lines would switch at power-up, since those lines have no ready
+       input.
+     - medium
+     - Not applicable while the pre-charge keeps its own ready-gated lines from carrier_buf.
+     - ``powerup`` (powerup_lift).
+   * - 40
+     - Budgets. 20% from every supply at 14.5 dBm needs at most 141 mW, and the long power-up and
+       carrier benches would cost an hour of CPU each.
+     - medium
+     - The power-up ramp runs on the reduced circuit and the carrier bench over grouped cells and
+       two cells apart (about half a CPU minute a sample). The power targets are not met
+       (pending list).
+     - ``full`` at tt (pdc_total_typ, de_all_pct); CPU times in the README.
+
+Review of the model plan
+------------------------
+
+The model part of the same revision, in which the model bench takes over the code sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - 41
+     - Agreement read from a rising one-code-a-clock sweep is biased low by about r/N.
+     - high
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 42
+     - Lookup and transmitter from the same run invert exactly. Partly wrong: the law then feeds no
+       EVM figure.
+     - medium
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 43
+     - The memory term and the skew lose their only large step in the sweep.
+     - high
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 44
+     - The planted cascode fault's short row has no reference.
+     - high
+     - Not yet built.
+     - Not yet covered; on the pending list.
+   * - 45
+     - Cost. The merged model bench saves nothing and inherits too short a time limit.
+     - medium
+     - Not yet built.
+     - Not yet covered; on the pending list.

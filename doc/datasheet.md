@@ -52,7 +52,8 @@ lines high, so no pre-charge PMOS can feed the drains from vdd at power-up.
 |---|---|---|
 | vdd_pa | supply | drain supply at the transformer centre tap, 1.14 to 1.26 V |
 | vdd | supply | decoder, carrier chain, gates, drivers, bias and pre-charge rail, same range |
-| vss | ground | one ground for the core and the secondary |
+| vss | ground | core ground: decoder, carrier chain, cells, bias and decoupling |
+| vss_rf | ground | return of the transformer's secondary and its tuning MIM, with bonds of its own |
 | lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels |
 | clk | input | 305 MHz amplitude clock, a fixed phase of the carrier divided by 8 |
 | rst_n | input | decoder reset, active low and asynchronous, all cells off |
@@ -67,7 +68,8 @@ lines high, so no pre-charge PMOS can feed the drains from vdd at power-up.
 | temperature | -20 to 85 C |
 | load | 50 ohm at rf_out |
 | carrier | 2.44 GHz, CMOS levels, from a 50 ohm source with 25 ps edges in the benches |
-| power-up | either supply first; the pre-charge waits for vdd_pa |
+| power-up | either supply first, each ramped over at least 90 ns; the pre-charge waits for vdd_pa |
+| returns | vss and vss_rf each through about 0.3 nH of down bonds, joined on the board |
 
 ## Figures
 
@@ -115,15 +117,16 @@ them, which returns to the drains every cycle.
 ## Output network
 
 The shunt MIM sits across the secondary, and the primary is tuned by the array's own drain
-capacitance, which the drawn buses raise by 2.1 pF a side. The network was therefore refitted on the
-array with the drawn loads: secondary 0.35 nH, primary 1.13 nH (1.8:1), coupling 0.8, 6.75 pF
-across the secondary, half-winding coupling 0.20. The secondary MIM also sets the back-off
-efficiency at the fast corner, and 7.0 pF (first 6.5 pF) lifted it there from 17.6 to 19.3%
-without a loss at slow. The even-mode inductance at each drain is then about
-0.43 nH, which resonates near 3.9 GHz with the drains' off-state capacitance of about 3.9 pF a side.
-The coils are modelled with the kit metal's temperature coefficient, so their Q is 12 at 27 C and
-about 10 at 85 C, as a real coil would lose Q when hot. The centre tap is fed through 50 pH, with
-five undamped 70 um MIM units and 880 pF of thick-oxide MOS capacitance behind about 1 ohm.
+capacitance, which the drawn buses raise by 1.7 pF a side. The network is therefore fitted on the
+extracted array: secondary 0.35 nH, primary 1.13 nH (1.8:1), coupling 0.8, 8.0 pF across the
+secondary, half-winding coupling 0.30. The first drawing carried 2.1 pF a side and took 7.0 pF and
+0.20. On the redrawn drains that fit left code 32 7.9 deg behind code 63 at ss and 85 C, and 8.0 pF
+brings the step back under 1 deg there. The coils are modelled with the kit metal's temperature
+coefficient, so their Q is 12 at 27 C and about 10 at 85 C, as a real coil would lose Q when hot.
+The centre tap is fed through 50 pH, with five undamped 70 um MIM units and 880 pF of thick-oxide
+MOS capacitance behind about 1 ohm. The secondary's cold end and its MIM return on vss_rf, so the
+load current stays off the core's ground: with one return for both, a scratch run put 119 mV at
+2.44 GHz on the core's vss at fast and -20 C, against 0.8 mV with two.
 
 ## Decoupling and MIM area
 
@@ -133,7 +136,7 @@ five undamped 70 um MIM units and 880 pF of thick-oxide MOS capacitance behind a
 | vcas (casc_bias) | none | about 380 pF thin oxide, 0.032 mm2 |
 | vpre (casc_bias) | none | about 120 pF thin oxide, 0.010 mm2 |
 | centre tap (pa_xfmr) | 5 units of 70 um, 37 pF, 0.025 mm2 | 880 pF thick oxide behind 1 ohm, 0.175 mm2 |
-| secondary tuning | 7.0 pF, 0.004 mm2 | |
+| secondary tuning | 8.0 pF, 0.005 mm2 | |
 | array (128 carrier loads) | 0.0018 mm2 | |
 | detector filter | 0.6 pF, 0.0004 mm2 | |
 
@@ -141,19 +144,21 @@ The MIM adds up to about 0.13 mm2, under the kit's recommended 0.175 mm2 per chi
 
 ## Layout
 
-The drawn core is pa_array, 534 by 489 um (0.26 mm2): 63 cells and the spare in an 8 by 8 grid in
-the order of layout/array_map.csv, inside a ring of dummies that hold only the output devices with
-every terminal on vss, all in one orientation. Each cell is 53.4 by 43.3 um. The drains run on
-TopMetal1 straps to two TopMetal2 trunks that leave the top edge toward the transformer, the four
-carrier lines arrive through balanced H-trees whose leaves the row lines short, and vdd, vpre, vcas
-and vss are grids. The layout is drawn by a Magic script on the kit's generators, and signoff
-judges it DRC clean, LVS matched and extracted.
+The drawn core is pa_array, about 0.28 mm2: 63 cells and the spare in an 8 by 8 grid in the order of
+layout/array_map.csv, inside a ring of dummies that hold only the output devices with every
+terminal on vss, all in one orientation. Each cell is 53.4 by 44.5 um. The drains run on TopMetal1
+straps to two TopMetal2 trunks that leave the top edge toward the transformer, with leads of equal
+length. lop and lon arrive through two half trees each, fed from TopMetal2 risers, and each row line
+ends at its own leaf. prp and prn keep one H-tree each. vdd, vpre, vcas and vss are grids, and a vss
+track runs beside every enable line. The cascode's drain and source are wired over their own stripes
+only. The layout is drawn by a Magic script on the kit's generators, and signoff judges it DRC
+clean, LVS matched and extracted.
 
 ![pa_array](pa_array.png)
 
-The series resistance of the drawn wires, from tools/pa_wires.py: drain buses 0.37 and 0.32 ohm,
-ground grid 0.18 ohm, carrier trees 12.4 to 13.2 ohm. The merged extraction adds 2.1 pF to each
-drain and about 1.5 pF to each carrier line.
+The series resistance of the drawn wires, from tools/pa_wires.py: drain buses 0.42 ohm each, ground
+grid 0.18 ohm, lop and lon trees 4.6 ohm, prp and prn trees 12.5 and 12.7 ohm. The merged
+extraction adds 1.72 pF to each drain and 1.1 to 1.25 pF to each carrier line.
 
 ## Timing of amplitude against phase
 
