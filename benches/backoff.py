@@ -24,7 +24,7 @@ BACKOFF_DB = 6.0
 # The codes around 6 dB back-off at ss, 1.14 V and 85 C on the drawn array, rising. The bench fails
 # when the code nearest 6 dB back-off is not bracketed by them, so a design change that moves it
 # shows.
-CODES = (19, 20, 21)
+CODES = (21, 22, 23)
 SAVE = "v(rf_out) v(lo_p) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa)"
 
 

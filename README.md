@@ -89,7 +89,8 @@ two configurations run side by side with 12 job slots.
 |---|---|---|
 | vdd_pa | supply | drain supply at the transformer centre tap, 1.14 to 1.26 V |
 | vdd | supply | decoder, carrier chain, gates, drivers, bias and pre-charge rail, same range |
-| vss | ground | one ground for the core and the secondary |
+| vss | ground | core ground: decoder, carrier chain, cells, bias and decoupling |
+| vss_rf | ground | return of the transformer's secondary and its tuning MIM, with bonds of its own |
 | lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels |
 | clk | input | 305 MHz amplitude clock, a fixed phase of the carrier divided by 8 |
 | rst_n | input | decoder reset, active low, all cells off |
@@ -116,6 +117,7 @@ the pending list it ends in `SIGNOFF OPEN`.
 | `make crossed` | runs the reduced circuit and the carrier buffer at the crossed corners (outside CI) |
 | `make agreement` | runs the reduced circuit at the locked corners, to set beside the full bench (outside CI) |
 | `make gate-edges` | switch-gate edges at low codes at the slow corner and 85 C, and their plot |
+| `make drive-study` | the carrier drive options side by side at the slow corner's hot end and at tt (outside CI) |
 | `make test` | builds everything from source, runs the pytest tests and `signoff run` on each configuration in signoff/, then prints the pending list |
 | `make plots` | redraws the datasheet plots from the runs in build/signoff (needs matplotlib) |
 
@@ -135,10 +137,10 @@ and in the datasheet, each with its best figure and the attempts recorded in the
 | spice/ | pa_array (written from the bit-to-position table), its wire resistances (written from the drawing), pa_xfmr and pa_network (pa_xfmr as tuned on the drawn array), the vdd decoupling, therm_dec's co-simulation view, polar_pa |
 | rtl/ | therm_dec in SystemVerilog |
 | layout/ | the array's Magic script, its make rules and the bit-to-position table |
-| benches/ | the full deck and its measurement, the sweep, the model bench, the array's own bench, the carrier and power-up benches, the decoder's testbenches and flow script, the reduced circuit and the crossed corners |
+| benches/ | the full deck and its measurement, the sweep, the model bench, the array's own bench, the carrier, power-up and back-off benches, the drive options, the decoder's testbenches and flow script, the reduced circuit and the crossed corners |
 | flow/ | the decoder's configuration, constraints and Tcl for the stock OpenROAD flow |
 | polar_pa/ | measurement code, the output model and its block simulations, the EVM model, the reduced circuit and the mismatch run |
 | tests/ | pytest tests of the measurements; tests/cases holds inputs that the project writes, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
-| tools/ | the array table and netlist writer, the merged extraction, the wire-resistance writer, the plot scripts |
+| tools/ | the array table and netlist writer, the merged extraction, the wire-resistance writer, the carrier lines' capacitance from the extraction, the plot scripts |
 | doc/ | datasheet, design review, design notes, plots, and the transformer calculation |

@@ -746,7 +746,68 @@ so it was used to choose and the full bench to confirm. On the redrawn array at 
 
 (The first row is from the partly redrawn array, before the new trees.) l2 of 0.30 or 0.40 nH with
 c2 set for the same resonance gave 0.2 to 0.5 dB less. At fast and -20 C, 0.30 and 8.0 pF gave
-15.63 dBm and a 5.3 deg step.
+15.63 dBm and a 5.3 deg step. The full bench then read less than the scratch decks had promised,
+because they drive the lines from 20 ohm sources instead of carrier_buf:
+
+| full bench, redrawn array with the returns | output (dBm) | drain efficiency (%) | 63 to 32 step (deg) | cascode peak (V) |
+|---|---|---|---|---|
+| slow 85 C, kh 0.20, c2 8.0 pF | 12.43 | 26.8 | 1.8 | 2.06 |
+| slow 85 C, kh 0.30, c2 8.0 pF | 12.70 | 27.4 | 0.9 | 2.14 |
+| fast -20 C, kh 0.30, c2 8.0 pF | 15.57 | 37.7 | 0.4 | 3.26 |
+
+The network in spice/pa_network.spice is kh 0.30 and c2 8.0 pF.
+
+### The pre-charge, decided on the redrawn array
+
+The full bench ran on the redrawn array with the refitted network and the new returns, with the
+pre-charge held off (ready tied low in a copy of the top level, so the pre-charge lines sit high and
+every pre-charge PMOS stays off), at fast at both temperature ends. The sequence holds both
+full-scale steps, and the cascode figure is taken over every cell, the off cell at code 62 among
+them.
+
+| fast corner | cascode peak, with / without (V) | drain efficiency, with / without (%) | output without (dBm) |
+|---|---|---|---|
+| -20 C | 3.26 / 3.45 | 37.7 / 35.0 | 15.59 |
+| 85 C | | 30.5 on the first drawing / 28.0 | 14.67 |
+
+Without the lift the cascode reaches 3.45 V, over the 3.3 V aim though under the 3.6 V limit, and
+drain efficiency at fast and 85 C falls under 30%. So the pre-charge stays, with its rail, its lines
+and the delay copies. (On the first drawing the same run read 3.18 V, which is why the review asked
+for the decision on the redrawn array.) Its bleed is not yet a clamp, and the row buffers whose
+lines it would have taken its timing from were not built, so it keeps its own ready-gated lines from
+carrier_buf.
+
+### Output and efficiency at ss, 1.14 V and 85 C
+
+Still open after this round, each attempt on the whole circuit with the extracted array:
+
+| attempt | output (dBm) | drain efficiency (%) |
+|---|---|---|
+| first drawing, as landed | 12.56 | 28.4 |
+| redrawn array, first network | 12.44 | 27.7 |
+| redrawn array, returns, kh 0.20 and c2 8.0 pF | 12.43 | 26.8 |
+| redrawn array, returns, kh 0.30 and c2 8.0 pF | 12.70 | 27.4 |
+
+On the drive-options bench a 32 um switch (24 um today) added 0.15 dB at code 63 and cost 0.4
+points, and a 9 um driver pull-down took the overlap from 18 to 11% and gave 0.9 points for 0.19 dB.
+Neither is drawn. R_u at ss and 85 C is what is left: the cascode has about 0.3 V of overdrive at
+1.14 V, and the next step is a wider cascode on the 0.45 pF that the redraw took off each drain, with
+the network fitted again.
+
+### Carrier skew and duty at the switch gates
+
+On the redrawn lines the carrier bench gives, over 20 samples at tt, 0.35 to 5.78 ps of skew at the
+switch gates and a duty of 54.9 to 59.6% (first drawing 0.9 to 9.9 ps and 56.5 to 62.8%). The lines
+themselves are now close to balanced. What remains is the cell's NAND and driver, which stretch the
+high phase, so both switches of a cell conduct near each crossing. Both rows stay open.
+
+### Thin-oxide peak at the carrier inputs
+
+With lo_p and lo_n in the thin-oxide figure, the first stage of carrier_buf's ready-gated pre-charge
+chain (rp1 and rn1 against vss) is the worst pair: 1.376 V at fast and -20 C and 1.312 V at tt. The
+array's own worst is the disabled cells' carrier-load node against their enable, 1.35 V. The enable
+shields took the enable-to-enable coupling from 62 to 4 fF but did not move that node. Both stay on
+the pending list.
 
 ## Open
 
