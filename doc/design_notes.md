@@ -704,20 +704,23 @@ the network was tuned by 2.17 pF drains.
 ### The drive options
 
 benches/drive.py (`make drive-study`) runs the options side by side on the schematic cells, the
-extracted lines and the drawn trees at the slow corner's hot end: code 63 and code 32, one cell
+extracted lines and the drawn wires at the slow corner's hot end: code 63 and code 32, one cell
 probed, the rest grouped. Its output reads about 0.7 dB under the whole circuit, so only the
-differences count. On the first drawing's lines (CPU 4.3 minutes for the 16 runs):
+differences count. On the redrawn lines with the refitted network (5.3 CPU minutes for the 20 runs;
+the first drawing's lines gave the same order):
 
 | option, slow 85 C | lop high (V) | gate rise / fall (ps) | overlap 63 / 32 (%) | output 63 (dBm) | drain efficiency 63 (%) | vdd (mW) |
 |---|---|---|---|---|---|---|
-| drawn tree, keepers at the outputs | 1.00 | 91 / 79 | 21.2 / 20.5 | 11.87 | 25.3 | 93.1 |
-| trunk without output keepers | 0.99 | 92 / 78 | 14.0 / 6.2 | 11.75 | 26.5 | 90.5 |
-| 5 ohm, 1 pF tree | 1.06 | 88 / 75 | 20.2 / 19.5 | 11.98 | 25.2 | 93.6 |
-| 5 ohm, 1 pF tree, no output keepers | 1.06 | 88 / 74 | 17.5 / 13.8 | 11.94 | 25.6 | 91.1 |
-| row buffer pair, 26.4/12 um | 1.09 | 91 / 87 | 54.1 / 83.7 | 11.85 | 17.6 | 97.0 |
-| row buffer pair, 39.6/18 um | 1.12 | 90 / 79 | 41.0 / 41.4 | 12.15 | 21.1 | 104.4 |
-| cell driver pull-down 9 um | 1.00 | 95 / 70 | 13.5 / 12.2 | 11.75 | 26.5 | 94.8 |
-| 5 ohm tree and 9 um pull-down | 1.06 | 91 / 66 | 12.9 / 12.1 | 11.87 | 26.4 | 95.6 |
+| drawn trees, keepers at the trunk's outputs | 1.05 | 88 / 75 | 17.7 / 17.1 | 12.02 | 24.9 | 93.2 |
+| trunk without output keepers | 1.04 | 88 / 75 | 13.9 / 9.0 | 11.94 | 25.4 | 90.5 |
+| 5 ohm, 1 pF tree | 1.06 | 88 / 75 | 19.1 / 18.5 | 12.08 | 24.9 | 92.4 |
+| 5 ohm, 1 pF tree, no output keepers | 1.05 | 88 / 75 | 16.1 / 11.9 | 12.03 | 25.2 | 89.8 |
+| row buffer pair, 26.4/12 um | 1.10 | 91 / 82 | 43.2 / 48.4 | 12.08 | 19.9 | 97.7 |
+| row buffer pair, 39.6/18 um | 1.12 | 90 / 77 | 37.4 / 37.0 | 12.16 | 21.6 | 102.3 |
+| cell driver pull-down 9 um | 1.05 | 91 / 66 | 9.8 / 9.1 | 11.83 | 25.8 | 95.1 |
+| 5 ohm tree and 9 um pull-down | 1.06 | 91 / 66 | 11.3 / 10.7 | 11.91 | 25.8 | 94.4 |
+| switch 32 um | 1.05 | 96 / 81 | 18.5 / 18.5 | 12.16 | 24.5 | 97.1 |
+| switch 32 um, 9 um pull-down | 1.05 | 99 / 70 | 9.9 / 9.8 | 11.98 | 25.6 | 99.0 |
 
 The switch gates reach both rails at this corner with every option, so the review's picture of a
 gate that never completes its edge holds at code 32 on the old bench's lumped load, not on the
@@ -788,8 +791,8 @@ Still open after this round, each attempt on the whole circuit with the extracte
 | redrawn array, returns, kh 0.20 and c2 8.0 pF | 12.43 | 26.8 |
 | redrawn array, returns, kh 0.30 and c2 8.0 pF | 12.70 | 27.4 |
 
-On the drive-options bench a 32 um switch (24 um today) added 0.15 dB at code 63 and cost 0.4
-points, and a 9 um driver pull-down took the overlap from 18 to 11% and gave 0.9 points for 0.19 dB.
+On the drive-options bench a 32 um switch (24 um today) added 0.14 dB at code 63 and cost 0.4
+points, and a 9 um driver pull-down took the overlap from 18 to 10% and gave 0.9 points for 0.19 dB.
 Neither is drawn. R_u at ss and 85 C is what is left: the cascode has about 0.3 V of overdrive at
 1.14 V, and the next step is a wider cascode on the 0.45 pF that the redraw took off each drain, with
 the network fitted again.
