@@ -107,6 +107,16 @@ def lines(line_pf):
     return pattern.sub(scale, text)
 
 
+def resized(unit, devices, width, finger_um):
+    """The cell with the named NMOS at a new total width, in fingers of about finger_um."""
+    for device in devices:
+        unit, count = re.subn(rf"(?m)^({device} \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=(\S+) ng=\d+",
+                              rf"\1 w={width:g}u l=\2 ng={round(width / finger_um)}", unit)
+        if count != 1:
+            raise ValueError(f"the cell's {device} was not found")
+    return unit
+
+
 def cells_text(cells, variant):
     """carrier_buf and pa_unit as the variant has them, under names of their own."""
     trunk = subcircuit(cells, "carrier_buf").replace("carrier_buf", "drive_trunk", 1)
@@ -114,17 +124,9 @@ def cells_text(cells, variant):
         trunk = KEEPERS.sub("", trunk)
     unit = subcircuit(cells, "pa_unit").replace("pa_unit", "drive_unit", 1)
     if variant.driver_n_um:
-        width = variant.driver_n_um
-        unit, count = re.subn(r"(?m)^(XM(?:6|20) \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=(\S+) ng=\d+",
-                              rf"\1 w={width:g}u l=\2 ng={round(width / 3)}", unit)
-        if count != 2:
-            raise ValueError("the cell's driver pull-downs were not found")
+        unit = resized(unit, ("XM6", "XM20"), variant.driver_n_um, 3)
     if variant.switch_um:
-        width = variant.switch_um
-        unit, count = re.subn(r"(?m)^(XM(?:8|22) \S+ \S+ \S+ \S+ sg13_lv_nmos) w=\S+ l=(\S+) ng=\d+",
-                              rf"\1 w={width:g}u l=\2 ng={round(width / 2)}", unit)
-        if count != 2:
-            raise ValueError("the cell's switches were not found")
+        unit = resized(unit, ("XM8", "XM22"), variant.switch_um, 2)
     return reduced.grouped_cells(trunk + "\n" + unit)
 
 
@@ -140,12 +142,8 @@ def deck(header, cells, variant, code):
 {netlist.inline(SPICE / "pa_decap.spice")}
 
 {netlist.sources(CARRIER_HZ)}
-rbond vss bond 0.02
-lbond bond 0 0.3n
-cpad vss 0 2p
-rbond_rf vss_rf bond_rf 0.02
-lbond_rf bond_rf 0 0.3n
-cpad_rf vss_rf 0 2p
+
+{netlist.RETURNS}
 
 * trunk, bias, the pre-charge lines' drawn trees, drain buses and ground grid
 xtrunk lo_p lo_n lop lon vdd vss ready prp prn drive_trunk

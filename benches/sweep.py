@@ -22,17 +22,6 @@ LEAD_CLOCKS = 2
 EDGE_S = 50e-12
 SETTLED_CYCLES = 4  # the last half of each clock
 
-# The load returns to the board beside vss_rf's bonds. Without the pads' capacitance the die's
-# ground hangs on the bond inductance alone, and ngspice stalled at the reset edge (timestep too
-# small at vdd) at ss and 85 C.
-RETURNS = """* ground returns, each about four down bonds in parallel, and their pads
-rbond vss bond 0.02
-lbond bond 0 0.3n
-cpad vss 0 2p
-rbond_rf vss_rf bond_rf 0.02
-lbond_rf bond_rf 0 0.3n
-cpad_rf vss_rf 0 2p"""
-
 
 def schedule(first, last):
     """Code changes, the start of each code's settled window, and the end of the run.
@@ -82,7 +71,7 @@ def deck(header, cells, design, changes, end, save="v(rf_out) v(lo_p) v(supply_p
 
 {netlist.sources(CARRIER_HZ)}
 
-{RETURNS}
+{netlist.RETURNS}
 
 * clock and reset, 50 ohm sources
 vclk clk_source 0 pulse(0 {{vdd}} 0 50p 50p {CLOCK_S / 2 - 50e-12:.6e} {CLOCK_S:.6e})

@@ -77,13 +77,7 @@ cdrainp dp vss {drain_capacitance:.6e}
 cdrainn dn vss {drain_capacitance:.6e}
 idrive dn dp dc 0 ac 1
 
-* ground returns, each about four down bonds in parallel, and their pads
-rbond vss bond 0.02
-lbond bond 0 0.3n
-cpad vss 0 2p
-rbond_rf vss_rf bond_rf 0.02
-lbond_rf bond_rf 0 0.3n
-cpad_rf vss_rf 0 2p
+{netlist.RETURNS}
 
 .control
 set num_threads=1

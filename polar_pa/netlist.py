@@ -41,6 +41,18 @@ def without(text, names):
     return "\n".join(kept)
 
 
+# The load returns to the board beside vss_rf's bonds. Without the pads' capacitance the die's
+# ground hangs on the bond inductance alone, and ngspice stalled at the reset edge (timestep too
+# small at vdd) at ss and 85 C.
+RETURNS = """* ground returns, each about four down bonds in parallel, and their pads
+rbond vss bond 0.02
+lbond bond 0 0.3n
+cpad vss 0 2p
+rbond_rf vss_rf bond_rf 0.02
+lbond_rf bond_rf 0 0.3n
+cpad_rf vss_rf 0 2p"""
+
+
 def sources(carrier_hz):
     """The supplies behind the package's 1 nH and 0.1 ohm, and the carrier from 50 ohm with 25 ps edges."""
     period = 1 / carrier_hz

@@ -16,15 +16,6 @@ CLOCK_S = 8 / CARRIER_HZ
 CELLS = 63
 SPICE = netlist.ROOT / "spice"
 
-# The load returns to the board beside vss_rf's bonds.
-RETURNS = """* ground returns, each about four down bonds in parallel, and their pads
-rbond vss bond 0.02
-lbond bond 0 0.3n
-cpad vss 0 2p
-rbond_rf vss_rf bond_rf 0.02
-lbond_rf bond_rf 0 0.3n
-cpad_rf vss_rf 0 2p"""
-
 
 def grouped_cells(text):
     """A kit cparasitic inside a grouped instance scales only when its own line carries m=1."""
@@ -62,7 +53,7 @@ def deck(header, cells, code, stop_clocks=4.0, step_clocks=1.0, single=False, sa
 
 {netlist.sources(CARRIER_HZ)}
 
-{RETURNS}
+{netlist.RETURNS}
 
 * the enable through the kit buffer of the decoder
 {enable}
