@@ -273,7 +273,8 @@ saves 12 of 88 clocks of lead-in. The full bench kept its setting: 10 ps against
 
 ### Power-up with vdd first
 
-benches/powerup.sp ramps vdd at 0.5 ns and vdd_pa 10 ns later, with code 63 out of reset. At fast
+The first power-up deck (benches/powerup.sp, since replaced by benches/powerup.py on the reduced
+circuit with 100 ns ramps) ramped vdd at 0.5 ns and vdd_pa 10 ns later, with code 63 out of reset. At fast
 vdd_pa rose by 6.5 mV while it was off, against 37 mV with ready forced high, where the pre-charge
 PMOS fed 23 mA from vdd into the drains. The detector's 0.6 pF filter holds ready about 11 ns after
 vdd_pa is up at fast, and 31 and 35 ns after the start at tt and slow, so the cells run without
@@ -814,15 +815,15 @@ the pending list.
 
 ## Open
 
-The output and efficiency at slow and 85 C, the thin-oxide peak at the enables, the unit cell's
-amplitude spread at slow and the carrier buffer's skew and duty under mismatch stay open, each in
-signoff/pending with its best figure and its attempts above. Most of them come back to the drawn array. Its carrier tree (12.7 ohm and 1.5 pF a line) slows every edge
-at the cells, its drain straps put 2.1 pF on each bus, and its enable lines couple about 60 fF to
-their neighbours. At ss and -20 C the NAND output completes least of each edge, so each cell's
-contribution follows its own NAND, and a faster tree is the first thing to try.
+The output and drain efficiency at slow and 85 C, back-off efficiency at the same point, the
+thin-oxide peak at carrier_buf's inputs and at the carrier-load node, the unit cell's amplitude
+spread at slow, and the skew and duty at the switch gates stay open, each in signoff/pending with
+its best figure and its attempts above. The redraw and the network refit moved the output at slow
+and 85 C from 12.56 to 12.70 dBm, and the drive options that remain give 0.1 to 0.2 dB each. The
+next step is R_u at ss and 85 C: a wider cascode on the drain capacitance that the redraw freed,
+with a cell driver that ends the overlap of the two switches, and the network fitted once more.
 
-The model's prediction misses the 0.5 dB agreement at slow and fast, and its corner table, from the
-reduced circuit, misses the 0.1 dB and 1 deg that it should hold against the sweep at low codes.
-Both are in the pending list with the attempts above. The next step for both is the same: find
-what gives the eight-code run its memory of earlier codes, and give the reduced circuit the drawn
-array's own unit cell.
+The model's prediction misses the 0.5 dB agreement, now at tt too (0.68 dB with the refitted
+network), and its corner table, from the reduced circuit, misses the 0.1 dB and 1 deg that it
+should hold against the sweep at low codes. The model plan after the drawn array (review cases 31
+to 35 and 41 to 45) is the work that addresses both, and it is not built yet.
