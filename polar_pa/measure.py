@@ -160,19 +160,15 @@ def edge_lag(time, first, second, level, start, stop):
 def carrier_delay(time, carrier, buffered, gate, output, frequency, level, start, stop):
     """Carrier input to output over start to stop.
 
-    Input to buffer and buffer to switch gate are taken edge by edge in the window. The first edge
-    after the carrier starts, which no earlier edge can alias, only sets how many whole periods the
-    input to buffer delay holds. The gate to the output is taken by phase, less the inversion of the
-    switch, and wrapped into half a period either side of zero, because the drains can lead the gate.
+    Input to buffer and buffer to switch gate are taken edge by edge in the window, each as the lag
+    to the next edge, so each must be shorter than a period (carrier_buf is about 300 ps at ss and
+    85 C). The first edges after the carrier starts are no reference: at ss and 85 C the chain lets
+    the first input edge pass and answers the second. The gate to the output is taken by phase,
+    less the inversion of the switch, and wrapped into half a period either side of zero, because
+    the drains can lead the gate.
     """
     period = 1.0 / frequency
-    first_in = crossings(time, carrier, level, True, 0.0, period)
-    first_out = crossings(time, buffered, level, True, 0.0, 3 * period)
-    if not first_in or not first_out:
-        raise MeasureError("no first carrier edge at the input or the buffer")
-    cold = first_out[0] - first_in[0]
     buffer = edge_lag(time, carrier, buffered, level, start, stop - period)
-    buffer += period * round((cold - buffer) / period)
     driver = edge_lag(time, buffered, gate, level, start, stop - period)
     cycles = round((stop - start) * frequency)
     _, gate_phase = fundamental(time, gate, frequency, start, cycles)

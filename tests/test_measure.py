@@ -117,13 +117,15 @@ def test_carrier_delay_with_a_small_lead_or_lag_of_the_drains(network_ps):
     assert delay == pytest.approx((150 + 90 + network_ps) * 1e-12, abs=2e-12)
 
 
-def test_carrier_delay_counts_a_buffer_longer_than_a_period():
-    time, carrier, buffered, gate, output = carrier_waves(480, 70, 20)
+def test_carrier_delay_ignores_a_first_edge_that_the_buffer_let_pass():
+    time, carrier, buffered, gate, output = carrier_waves(150, 70, 20)
+    late = time < 1 / F0 + 160e-12
+    buffered = np.where(late, 0.0, buffered)
     delay = measure.carrier_delay(time, carrier, buffered, gate, output, F0, 0.6, 6 / F0, 10 / F0)
-    assert delay == pytest.approx(570e-12, abs=2e-12)
+    assert delay == pytest.approx(240e-12, abs=2e-12)
 
 
-def test_carrier_delay_needs_the_first_edges():
+def test_carrier_delay_needs_edges_in_the_window():
     time, carrier, buffered, gate, output = carrier_waves(150, 90, 20)
     with pytest.raises(measure.MeasureError):
         measure.carrier_delay(time, carrier * 0, buffered, gate, output, F0, 0.6, 6 / F0, 10 / F0)
