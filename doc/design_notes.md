@@ -660,11 +660,15 @@ corner, on the extracted array unless a line says schematic.
   cell at codes 63 and 32, and the share of the period in which both gates stand above the switch's
   threshold (a diode-connected copy at 100 nA a square, 0.38 to 0.42 V over the corners). A
   half-supply level gives about half as much overlap on the same waveforms.
-- **Carrier delay.** The network term took a small lead of rf_out as nearly a whole period, which
-  was the 929 ps at slow and 85 C that the datasheet corrected by hand. It is now wrapped into half
-  a period either side of zero, and the buffer and driver delays are timed edge by edge in the
-  code-63 window, the first edge after the carrier starts only setting the count of whole periods.
-  The decoder's co-simulation view takes its flop delays and edges from the Liberty of the nearest
+- **Carrier delay.** The network term took a small lead of rf_out as nearly a whole period, and the
+  chain was timed from the first edge after the carrier starts. At ss and 85 C that chain lets the
+  first input edge pass and answers the second, so the first-edge count read a period of delay
+  that is not there: 902 ps against 492 ps in the CI run's full bench at that point, and the 929 ps
+  that the datasheet once corrected by hand. The buffer and driver are now timed edge by edge in
+  the code-63 window alone, each shorter than a period (the buffer is about 300 ps at ss and
+  85 C), and the network term is wrapped into half a period either side of zero. A buffer longer
+  than a period would alias, and the test that held it stays in as a listed miss. The decoder's
+  co-simulation view takes its flop delays and edges from the Liberty of the nearest
   characterised corner, chosen by the corner's supply.
 
 ### The redrawn array
