@@ -32,56 +32,56 @@ way, with every attempt at a missed row, are in [doc/design_notes.md](doc/design
 The array in every figure below is the drawn one: the merged extraction of layout/pa_array.tcl,
 with the series resistance of its buses and trees from the drawing. carrier_buf, casc_bias, the
 decoder's enable buffers, the transformer and the decoupling are schematics and SPICE. The
-decoder's RTL runs in Icarus inside ngspice. Supplies are fed through 1 nH and 0.1 ohm. The full
-bench runs reset, code 0, 62, 63, 32, 0, 63 and 0, and the sweep runs codes 0 to 63 through the
-decoder in three segments. The model bench takes its corner table from the reduced circuit, its
-mismatch from one cell at 40 seeds and its agreement and skew from eight codes on the whole circuit.
-Corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and fast (ff, 1.26 V, 85 C,
-passives bcs), and the full bench also runs each corner at -20 C and 85 C. A figure marked open is
-on the pending list. The datasheet gives every figure with its minimum, typical and maximum.
+decoder's RTL runs in Icarus inside ngspice. Supplies are fed through 1 nH and 0.1 ohm, and vss and
+vss_rf each return through 0.3 nH of bonds. The full bench runs reset, code 0, 62, 63, 32, 0, 63
+and 0, and the sweep runs codes 0 to 63 through the decoder in three segments. The model bench
+takes its corner table from the reduced circuit, its mismatch from one cell at 40 seeds and its
+agreement and skew from eight codes on the whole circuit. Corners are tt (1.20 V, 27 C), slow (ss,
+1.14 V, -20 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs
+each corner at -20 C and 85 C. A figure marked open is on the pending list. The datasheet gives
+every figure with its minimum, typical and maximum.
 
 | figure | limit | tt | slow | fast | source, bench |
 |---|---|---|---|---|---|
-| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 14.92 / 14.02 (14.55 at 27 C) | 13.66 / 12.56 (open) | 15.56 / 14.75 | extracted, full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 41.4 / 32.4 | 37.3 / 28.4 (open) | 40.4 / 32.5 | extracted, full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 194.5 | 149.9 | 232.6 | extracted, full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.66 / 2.42 | 2.43 / 2.14 | 2.96 / 2.67 | extracted, full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.265 / 1.224 | 1.174 / 1.158 | 1.278 / 1.270 | extracted, full |
-| any thin-oxide device (V), -20 C / 85 C | 1.32, project row | 1.318 / 1.301 | 1.270 / 1.225 | 1.347 / 1.344 (open) | extracted, full |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 1.89 / 2.93 | 2.83 / 2.03 | 2.25 / 2.31 | extracted, full |
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 15.10 / 14.11 (14.67 at 27 C) | 14.08 / 12.70 (open) | 15.57 / 14.71 | extracted, full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 40.0 / 31.5 | 36.5 / 27.4 (open) | 37.7 / 30.8 | extracted, full |
+| efficiency from every supply at code 63 (%), own temperature | | 15.0 | 16.5 | 12.7 | extracted, full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 195.7 | 155.4 | 232.7 | extracted, full |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.89 / 2.51 | 2.52 / 2.14 | 3.26 / 2.82 | extracted, full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.241 / 1.225 | 1.203 / 1.168 | 1.291 / 1.278 | extracted, full |
+| any thin-oxide device or carrier input (V), -20 C / 85 C | 1.32, project row | 1.326 / 1.311 (open) | 1.277 / 1.256 | 1.376 / 1.361 (open) | extracted, full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 0.66 / 2.08 | 0.39 / 0.94 | 0.44 / 0.97 | extracted, full |
+| switch overlap at code 63 (% of the period), own temperature | | 16.6 | 19.2 | 17.3 | extracted, full |
 | rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | extracted, sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 1.43 | 2.36 | 0.88 | extracted, sweep |
-| drain efficiency at the code nearest 6 dB back-off (%) | 18 | 21.0 (code 13) | 20.3 (code 18) | 19.5 (code 13) | extracted, sweep |
-| 20 MHz 64-QAM EVM, 8 dB back-off (dB) | -28 | -40.1 | -40.7 | -40.1 | model, model |
-| model against the extracted array, eight codes (dB) | 0.5 | 0.50 | 0.77 (open) | 0.73 (open) | model and extracted, model |
-| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.92 | 3.93 (open) | 0.84 | schematic cells, model |
-| carrier p/n skew, worst of 20 samples (ps) | 3, project row | 4.15 (open) | 5.96 (open) | 3.09 (open) | schematic, carrier |
-| carrier duty, 20 samples (%) | 48 to 52, project row | 46.8 to 52.8 (open) | 31.8 to 65.5 (open) | 47.7 to 51.4 | schematic, carrier |
-| vdd_pa lift with vdd first (mV) | 20, project row | | | 6.5 | extracted, powerup |
-| array alone at code 63 (dBm) | 10, project row | 14.77 | 14.09 | 14.84 | extracted, array |
+| AM-PM, codes 32 to 63 (deg) | 8 | 3.39 | 3.67 | 1.76 | extracted, sweep |
+| drain efficiency at the code nearest 6 dB back-off (%) | 18 | 22.5 (code 14) | 20.6 (code 20) | 19.3 (code 13) | extracted, sweep |
+| the same at ss, 1.14 V and 85 C (%) | 18, project row | | 14.9 (code 22, open) | | extracted, backoff |
+| 20 MHz 64-QAM EVM, 8 dB back-off (dB) | -28 | -40.2 | -40.7 | -39.6 | model, model |
+| model against the extracted array, eight codes (dB) | 0.5 | 0.68 (open) | 1.41 (open) | 0.66 (open) | model and extracted, model |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.98 | 1.24 (open) | 0.77 | schematic cells, model |
+| switch-gate p/n skew, worst of 20 samples (ps) | 3, project row | 5.78 (open) | 10.78, 4 samples unmeasured (open) | 5.11 (open) | schematic cells on the extracted lines, carrier |
+| switch-gate duty, 20 samples (%) | 48 to 52, project row | 54.9 to 59.6 (open) | 31.6 to 83.0 (open) | 53.0 to 56.3 (open) | schematic cells on the extracted lines, carrier |
+| vdd_pa lift with vdd first (mV), -20 C / 85 C | 20, project row | | | 8.0 / 8.0 | reduced circuit of schematic cells, 100 ns ramps, powerup |
+| array alone at code 63 (dBm) | 10, project row | 14.82 | 14.41 | 14.78 | extracted, array |
 | decoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, logic |
 | decoder routing violations, worst slack at slow / fast (ns) | 0, 0 | 0, 0.467 / 0.192 | | | routed, flow |
 
-The figures come from `.ci/run` on a clean clone of commit 4a986f5 on this machine, with an empty
-HOME. It passed in 3579 s (60 minutes, 21 s under the hour) on 8 cores: pa_array's configuration
-ended in SIGNOFF PASS (DRC, LVS, extraction, its output row and both planted faults), and
-polar_pa's in SIGNOFF OPEN, with every failing row on the pending list and its decoder fault
-caught. The run on 46cd7b7, with the same simulations before a refactor of the delay measurements,
-gave the same figures in 3275 s, so the same work took 5 minutes longer from one run to the next
-and CI has no margin left under the hour. That is on the pending list. The run on 1c9208a also gave
-the same figures and caught the schematic cascode fault (model_agreement_typ 8.09 dB against
-0.5 dB at tt), but took 4057 s, because signoff runs that fault's rerun of the model bench after
-every other check. That fault now runs only with `signoff run --release`, and it stands in the
-pending list with this result. The commits after 4a986f5 change only documents.
+The figures come from `.ci/run` on a clean clone of commit 551da2f on this machine, with an empty
+HOME. It passed in 4237 s (71 minutes) on 8 cores: pa_array's configuration ended in SIGNOFF PASS
+(DRC, LVS, extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN,
+with every failing row on the pending list and its decoder fault caught. The run is over the hour
+that CI aims at, and that is on the pending list. The commits after 551da2f fold the generated decks' ground returns into one string
+(the sweep, reduced and block decks came out byte for byte the same), time the carrier delay in the
+code-63 window alone (only the printed carrier delay at slow and 85 C moves, from 902 to 492 ps,
+recomputed from the CI run's waveforms), and change tests and documents.
 
-CPU time of each bench in the run on 4a986f5, from the benches' own accounting (sweep, model,
-flow, logic) and from the simulator processes for the others: the sweep 78, 69 and 80 minutes at
-tt, slow and fast (three segments each), the model bench 22, 22 and 26 (about 11 for the eight
-codes on the whole circuit, 5 for the table and 6 for the mismatch seeds), each full-bench point 11
-to 13 minutes (seven points), the power-up run about 10, the array's own bench about 2 a corner,
-the flow about 3, and the logic bench 2 seconds. The carrier bench's 60 samples take a few seconds
-each. In pa_array's configuration DRC took 195 s, LVS 102 s and extraction 78 s of wall time. The
-two configurations run side by side with 12 job slots.
+CPU time of each bench in that run, from the benches' own accounting (sweep, model, back-off) and
+from the simulator processes for the others: the sweep 84, 74 and 89 minutes at tt, slow and fast
+(three segments each), the model bench 26, 25 and 26, each full-bench point 12 to 15 minutes (seven
+points), the back-off bench 12, the power-up bench about 3.5 a point (two points), the carrier bench
+about half a minute a sample (60 samples), the array's own bench about 3 a corner, the flow about 3,
+and the logic bench 2 seconds. In pa_array's configuration DRC took 247 s, LVS 114 s and extraction
+86 s of wall time. The two configurations run side by side with 12 job slots.
 
 ## Ports
 

@@ -78,37 +78,39 @@ the operating conditions), and for the full bench over both temperature ends of 
 source column says what was simulated: the drawn array extracted (in the whole circuit with the
 decoder, carrier buffer, bias and transformer, or alone), the schematic cells, or the model, and
 which bench made the figure. Every figure comes from the run of `.ci/run` on a clean clone of commit
-4a986f5 that the README names (the runs on 46cd7b7 and 1c9208a gave the same figures). Where two
-efficiencies are given, the first is drain efficiency as the specification defines it (output over
-the drain supply's power), and the second counts every supply, the pre-charge rail's charge among
-them, which returns to the drains every cycle.
+551da2f that the README names. Where two efficiencies are given, the first is drain efficiency as
+the specification defines it (output over the drain supply's power), and the second counts every
+supply, the pre-charge rail's charge among them, which returns to the drains every cycle.
 
 | figure | condition | min | typ | max | limit | source, bench |
 |---|---|---|---|---|---|---|
-| output (dBm) | code 63 | 12.56 (slow, 85 C, open) | 14.55 | 15.56 (fast, -20 C) | 13, and 14 at tt | extracted, full |
-| drain efficiency (%) | code 63 | 28.4 (slow, 85 C, open) | 37.1 | 41.4 (tt, -20 C) | 30 | extracted, full |
-| efficiency from every supply (%) | code 63 | 12.2 | 14.6 | 15.9 | | extracted, full |
-| total DC power (mW) | code 63 | 148.1 (slow, 85 C) | 194.5 | 232.6 (fast, 85 C) | 200 at tt | extracted, full |
-| pre-charge rail current (mA) | code 63 | 0.0 (slow) | 4.9 | 7.3 (fast) | | extracted, full |
-| cascode drain-source peak (V) | reset, 0, 62, 63, 32, 0, 63, 0 | 2.14 | 2.57 | 2.96 (fast, -20 C) | 3.6 | extracted, full |
-| switch terminal peak (V) | same sequence | 1.158 | 1.248 | 1.278 (fast, -20 C) | 1.32 | extracted, full |
-| any thin-oxide device (V) | same sequence | 1.225 | 1.311 | 1.347 (fast, -20 C, open) | 1.32, project row | extracted, full |
-| phase step, code 63 to 32 (deg) | half a clock after the step | 1.89 | 2.27 | 2.93 (tt, 85 C) | 8, project row | extracted, full |
+| output (dBm) | code 63 | 12.70 (slow, 85 C, open) | 14.67 | 15.57 (fast, -20 C) | 13, and 14 at tt | extracted, full |
+| drain efficiency (%) | code 63 | 27.4 (slow, 85 C, open) | 36.0 | 40.0 (tt, -20 C) | 30 | extracted, full |
+| efficiency from every supply (%) | code 63 | 12.3 (slow, 85 C) | 15.0 | 16.5 (slow, -20 C) | | extracted, full |
+| total DC power (mW) | code 63 | 151.3 (slow, 85 C) | 195.7 | 233.5 (fast, -20 C) | 200 at tt | extracted, full |
+| pre-charge rail current (mA) | code 63 | 0.0 (slow) | 5.9 | 9.3 (fast, -20 C) | | extracted, full |
+| cascode drain-source peak (V) | reset, 0, 62, 63, 32, 0, 63, 0 | 2.14 | 2.71 | 3.26 (fast, -20 C) | 3.6 | extracted, full |
+| switch terminal peak (V) | same sequence | 1.168 | 1.234 | 1.291 (fast, -20 C) | 1.32 | extracted, full |
+| any thin-oxide device or carrier input (V) | same sequence | 1.256 | 1.321 (open) | 1.376 (fast, -20 C, open) | 1.32, project row | extracted, full |
+| phase step, code 63 to 32 (deg) | half a clock after the step | 0.39 | 0.51 | 2.08 (tt, 85 C) | 8, project row | extracted, full |
+| switch-gate rise and fall, 10 to 90% (ps) | code 63, near cell | 57 and 43 (fast, -20 C) | 71 and 56 | 86 and 74 (slow, 85 C) | | extracted, full |
+| both switches of a cell on (% of the period) | code 63 | 13.5 (fast, -20 C) | 16.6 | 20.2 (slow, 85 C) | | extracted, full |
 | rising code steps | codes 0 to 63 through the decoder | 63 | 63 | 63 | 63 | extracted, sweep |
-| AM-PM (deg) | codes 32 to 63 | 0.88 (fast) | 1.43 | 2.36 (slow) | 8 | extracted, sweep |
-| code nearest 6 dB back-off | | 13 | 13 | 18 (slow) | | extracted, sweep |
-| drain efficiency at that code (%) | | 19.5 (fast) | 21.0 | 21.0 | 18 | extracted, sweep |
-| 20 MHz 64-QAM EVM (dB) | average output 8 dB under code 63, worst of 8 mismatch draws | -40.7 (slow) | -40.1 | -40.1 (fast) | -28 | model, model |
-| average output at that EVM (dBm) | | 3.6 (slow) | 6.2 | 6.5 (fast) | | model, model |
-| EVM of the lookup alone (dB) | no mismatch, skew or noise | -41.9 (slow) | -40.5 | -40.4 (fast) | | model, model |
-| model against the extracted array (dB) | largest of codes 4 to 63 | 0.50 (tt) | 0.50 | 0.77 (slow, open) | 0.5 | model and extracted, model |
-| amplitude skew after the 3.58 ns alignment (ps) | code 0 to 63 | -41 (fast) | -31 | -16 (slow) | | extracted, model |
-| unit-cell amplitude sigma (%) | 40 seeds, code 32 | 0.84 (fast) | 0.92 | 3.93 (slow, open) | 1, project row | schematic cells, model |
-| unit-cell phase sigma (deg) | 40 seeds, code 32 | 0.69 | 0.69 | 1.46 (slow) | | schematic cells, model |
-| carrier p/n skew (ps) | worst of 20 mismatch samples | 3.09 (fast, open) | 4.15 (open) | 5.96 (slow, open) | 3, project row | schematic carrier_buf with drawn loads, carrier |
-| carrier duty (%) | 20 mismatch samples | 31.8 (slow, open) | 46.8 to 52.8 (open) | 65.5 (slow, open) | 48 to 52, project row | schematic carrier_buf with drawn loads, carrier |
-| vdd_pa lift with vdd first (mV) | code 63 out of reset, fast only | | | 6.5 | 20, project row | extracted, powerup |
-| array alone (dBm) | code 63 | 14.09 (slow) | 14.77 | 14.84 (fast) | 10, project row | extracted, array |
+| AM-PM (deg) | codes 32 to 63 | 1.76 (fast) | 3.39 | 3.67 (slow) | 8 | extracted, sweep |
+| code nearest 6 dB back-off | | 13 (fast) | 14 | 20 (slow) | | extracted, sweep |
+| drain efficiency at that code (%) | | 19.3 (fast) | 22.5 | 22.5 | 18 | extracted, sweep |
+| drain efficiency near 6 dB back-off at ss, 1.14 V, 85 C (%) | code 22 | | | 14.9 (open) | 18, project row | extracted, backoff |
+| 20 MHz 64-QAM EVM (dB) | average output 8 dB under code 63, worst of 8 mismatch draws | -40.7 (slow) | -40.2 | -39.6 (fast) | -28 | model, model |
+| EVM of the lookup alone (dB) | no mismatch, skew or noise | -42.0 (slow) | -40.7 | -40.0 (fast) | | model, model |
+| model against the extracted array (dB) | largest of codes 4 to 63 | 0.66 (fast, open) | 0.68 (open) | 1.41 (slow, open) | 0.5 | model and extracted, model |
+| amplitude skew after the 3.58 ns alignment (ps) | code 0 to 63 | -50 (fast) | -13 | 209 (slow) | | extracted, model |
+| unit-cell amplitude sigma (%) | 40 seeds, code 32 | 0.77 (fast) | 0.98 | 1.24 (slow, open) | 1, project row | schematic cells, model |
+| unit-cell phase sigma (deg) | 40 seeds, code 32 | 0.73 | 0.78 | 1.26 (slow) | | schematic cells, model |
+| switch-gate p/n skew (ps) | worst of 20 mismatch samples, code 32 | 5.11 (fast, open) | 5.78 (open) | 10.78 (slow, 4 samples unmeasured, open) | 3, project row | schematic cells on the extracted lines, carrier |
+| switch-gate duty (%) | 20 mismatch samples | 31.6 (slow, open) | 54.9 to 59.6 (open) | 83.0 (slow, open) | 48 to 52, project row | schematic cells on the extracted lines, carrier |
+| vdd_pa lift with vdd first (mV) | code 63 out of reset, fast, 100 ns ramps | | | 8.0 | 20, project row | reduced circuit, powerup |
+| cascode and thin-oxide peak at power-up (V) | fast, -20 C | | | 3.14 and 1.347 | 3.6 and 1.32 | reduced circuit, powerup |
+| array alone (dBm) | code 63 | 14.41 (slow) | 14.82 | 14.78 (fast) | 10, project row | extracted, array |
 | decoder testbench failures | every ordered code pair, 4,000 random cycles, 96 resets | | 0 | | 0 | RTL in Icarus, logic |
 | outputs unknown after reset | from unknown inputs | | 0 | | 0 | RTL in Icarus, logic |
 | routing violations | stock OpenROAD flow | | 0 | | 0 | routed decoder, flow |
@@ -170,29 +172,30 @@ rf_out at code 63.
 
 | corner, temperature | envelope delay (ps) | carrier delay (ps) | phase change after the sampling edge (ns) |
 |---|---|---|---|
-| tt, 27 C | 676 | 402 | 3.55 |
-| tt, -20 C | 661 | 395 | 3.54 |
-| tt, 85 C | 693 | 413 | 3.56 |
-| slow, -20 C | 819 | 529 | 3.57 |
-| slow, 85 C | 879 | 929 | see below |
-| fast, -20 C | 562 | 310 | 3.53 |
-| fast, 85 C | 594 | 328 | 3.54 |
+| tt, 27 C | 688 | 383 | 3.58 |
+| tt, -20 C | 675 | 377 | 3.58 |
+| tt, 85 C | 703 | 392 | 3.59 |
+| slow, -20 C | 1049 | 476 | 3.85 |
+| slow, 85 C | 1070 | 492 | 3.86 |
+| fast, -20 C | 530 | 290 | 3.52 |
+| fast, 85 C | 574 | 309 | 3.54 |
 
 The last column is one clock plus the envelope delay less the carrier delay, the moment at which
 the baseband should change the carrier's phase at lo_p so that amplitude and phase of a symbol meet
-at rf_out. The carrier delay at slow and 85 C reads one carrier period (410 ps) above the trend of
-the other corners, so its edge pairing most likely slipped by a period, as it once did at the slow
-corner before; taken as 519 ps it gives 3.64 ns. We publish one value, 3.58 ns after the rising clk
-edge that samples the code, which leaves at most 0.06 ns of skew at any corner. The sg13g2_buf_8
-enable buffers took about 200 ps off the envelope delay of the earlier sg13g2_buf_1, and most of
-the spread between corners with it. The model bench times both paths again in its own run and
-applies what is left after 3.58 ns to the EVM: -31, -16 and -41 ps at tt, slow and fast (the
-amplitude early), which costs nothing visible in the EVM.
+at rf_out. The carrier delay at slow and 85 C is recomputed from the CI run's waveforms with the
+measurement that times the chain inside the code-63 window (the run itself printed 902 ps, one
+period high, because the chain lets the first edge after the start pass). The decoder view now
+takes its flop delays from the Liberty of the nearest characterised corner, and the slow Liberty
+is for 1.08 V and 125 C, so the slow rows are a pessimistic bound: they moved about 0.27 ns later
+with it. We still publish 3.58 ns after the rising clk edge that samples the code, which leaves at
+most 0.06 ns of skew at tt and fast and up to 0.28 ns at slow. The model bench applies what is left
+after 3.58 ns to the EVM: -13, 209 and -50 ps at tt, slow and fast, which leaves the EVM at -40.7 dB
+at slow.
 
 ## Plots
 
 All plots except the switch-gate edges and the layout are drawn by `make plots` (tools/plots.py)
-from the CI run on 46cd7b7, whose figures the run on 4a986f5 repeated. Output and drain efficiency
+from the CI run on 551da2f. Output and drain efficiency
 against code, and the transfer curves, come from the sweep bench at each corner on the extracted
 array, one point a code, with the phase taken against code 63. The drains are from the full bench at
 tt, in the last half of the code-63 window. The EVM curves are the model's at each corner, with the
@@ -210,9 +213,9 @@ Below 8 dB of back-off the EVM is set by clipping of the OFDM peaks at code 63. 
 steps at low codes set it, and it rises slowly as the signal moves down into them.
 
 With up to 62 disabled cells loading lop and lon, the enabled cells' switch gates are slowest at low
-codes. At the slow corner and 85 C, on the reduced circuit (schematic cells with the drawn wire
-loads, `make gate-edges`, run on the circuit before the 7.0 pF secondary MIM and the sg13g2_buf_8
-enable buffers), lop swings from 0.16 to 0.87 V at the cells with 85 ps edges at codes 1 to 17, and
+codes. At the slow corner and 85 C, on the reduced circuit (schematic cells with the first drawing's
+wire loads, `make gate-edges`, run before the 7.0 pF secondary MIM, the sg13g2_buf_8 enable buffers
+and the redraw, and not run again since), lop swings from 0.16 to 0.87 V at the cells with 85 ps edges at codes 1 to 17, and
 the enabled switch gates reach 1.09 to 1.11 V with 72 to 75 ps rises and 57 ps falls. Drain
 efficiency there is 13.5% at code 13 and 17.1% at code 17, which is why the back-off efficiency is
 tight.
@@ -279,13 +282,16 @@ routed, filled layout at 305 MHz and times it at the slow and fast Liberty corne
 
 ## Open items
 
-signoff/pending lists every row not met, with its figure and reason. On the drawn array these
-are the full-code output and drain efficiency at slow and 85 C, the thin-oxide row at the enables
-of the fast corner, the unit-cell amplitude spread at slow, and the carrier buffer's skew and duty
-under mismatch. The model's output prediction misses the 0.5 dB agreement at slow and fast, and its
-corner table, taken from the reduced circuit, differs from the whole circuit's sweep by more than
-0.1 dB and 1 deg at low codes. Two crossed corners miss too, on the reduced circuit: AM-PM at ss
-with bcs passives, and drain efficiency with wcs passives at ff and at tt.
+signoff/pending lists every row not met, with its figure and reason. On the drawn array these are
+the full-code output and drain efficiency at slow and 85 C, back-off efficiency at the same point,
+the thin-oxide row at carrier_buf's inputs and the carrier-load node, the unit-cell amplitude
+spread at slow, and the skew and duty at the switch gates under mismatch. The model's output
+prediction misses the 0.5 dB agreement at every corner, and its corner table, taken from the
+reduced circuit, differs from the whole circuit's sweep by more than 0.1 dB and 1 deg at low codes.
+Two crossed corners miss too, on the reduced circuit with the first drawing's network: AM-PM at ss
+with bcs passives, and drain efficiency with wcs passives at ff and at tt. Row buffers, a clamp in
+place of the pre-charge bleed, the NAND and driver against the switch, full-cell dummies and a
+fixed floorplan for the layout script are not built.
 
 ## Changes from the 65 nm form
 

@@ -831,3 +831,13 @@ The model's prediction misses the 0.5 dB agreement, now at tt too (0.68 dB with 
 network), and its corner table, from the reduced circuit, misses the 0.1 dB and 1 deg that it
 should hold against the sweep at low codes. The model plan after the drawn array (review cases 31
 to 35 and 41 to 45) is the work that addresses both, and it is not built yet.
+
+## CI time after the redraw
+
+`.ci/run` on a clean clone of 551da2f took 4237 s on 8 cores, against 3579 s on 4a986f5. The carrier
+bench's 20 ns runs (about half a CPU minute a sample, 60 samples) and the back-off bench (12 CPU
+minutes) added about 40 CPU minutes, and the power-up bench on the reduced circuit saved about 3.
+With 12 job slots and the model's three parallel parts at each corner, the load stood near 20 for
+most of the run, and each sweep segment took 66 minutes of wall time for about 28 CPU minutes. The
+sweep is the longest path, so fewer slots, or the carrier samples after the sweep, are the next
+things to try. It stays on the pending list.
