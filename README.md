@@ -127,7 +127,12 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 [signoff/pending](signoff/pending) lists every row that is not met yet, with its figure and reason.
 Every row, cell and planted fault of the specification is built. What stays open is listed there
-and in the datasheet, each with its best figure and the attempts recorded in the design notes.
+and in the datasheet, each with its best figure and the attempts recorded in the design notes,
+together with the parts of the plan not yet built (row buffers, a clamp in place of the pre-charge
+bleed, the cell's NAND and driver against the switch, full-cell dummies, a fixed floorplan for the
+layout script, and the model's revision). One test case, a carrier buffer longer than a period,
+is a listed miss (an expected failure in tests/test_benches.py): the carrier delay is timed within
+one period in the code-63 window.
 
 ## Layout of the repository
 
