@@ -101,9 +101,7 @@ def main():
     except KeyError as missing:
         print(f"backoff: {missing} is not set; run it through signoff", file=sys.stderr)
         return 2
-    design = netlist.inline(netlist.ROOT / "spice" / "polar_pa.spice")
-    design = netlist.without(design, netlist.defined(Path(cells).read_text()))
-    design = design.replace(str(netlist.ROOT / "build" / "therm_dec.vvp"), "./therm_dec.vvp")
+    design = sweep.top_level(cells)
     try:
         changes, windows, end = plan(args.codes)
         text = sweep.deck(header, cells, design, changes, end, save=SAVE, title="drain efficiency around 6 dB back-off")

@@ -45,9 +45,7 @@ def agreement_plan():
 
 
 def agreement_deck(header, cells):
-    design = netlist.inline(netlist.ROOT / "spice" / "polar_pa.spice")
-    design = netlist.without(design, netlist.defined(Path(cells).read_text()))
-    design = design.replace(str(netlist.ROOT / "build" / "therm_dec.vvp"), "./therm_dec.vvp")
+    design = sweep.top_level(cells)
     changes, _, end = agreement_plan()
     save = f"v(rf_out) v(lo_p) v(clk) v(supply) v(xpa.lop) v({PROBE})"
     # at the sweep's 10 ps step limit, which moved output here by at most 0.08 dB against 5 ps

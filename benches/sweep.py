@@ -95,6 +95,14 @@ write segment.raw
 """
 
 
+def top_level(cells):
+    """polar_pa as one text, less the cells that signoff supplies (the drawn array among them), with
+    the compiled decoder taken from the run folder, where run_segment links it."""
+    design = netlist.inline(netlist.ROOT / "spice" / "polar_pa.spice")
+    design = netlist.without(design, netlist.defined(Path(cells).read_text()))
+    return design.replace(str(netlist.ROOT / "build" / "therm_dec.vvp"), "./therm_dec.vvp")
+
+
 def run_segment(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "segment.sp").write_text(text)
@@ -157,10 +165,7 @@ def main():
     except KeyError as missing:
         print(f"sweep: {missing} is not set; run it through signoff", file=sys.stderr)
         return 2
-    # signoff supplies the listed cells, the drawn array among them, so their own copies go
-    design = netlist.inline(netlist.ROOT / "spice" / "polar_pa.spice")
-    design = netlist.without(design, netlist.defined(Path(cells).read_text()))
-    design = design.replace(str(netlist.ROOT / "build" / "therm_dec.vvp"), "./therm_dec.vvp")
+    design = top_level(cells)
     bounds = [round(segment * CODES / args.segments) for segment in range(args.segments + 1)]
     plans = []
     for segment in range(args.segments):
