@@ -802,6 +802,27 @@ Neither is drawn. R_u at ss and 85 C is what is left: the cascode has about 0.3 
 1.14 V, and the next step is a wider cascode on the 0.45 pF that the redraw took off each drain, with
 the network fitted again.
 
+### Smaller failures of this round
+
+- **Back-off bench out of its bracket.** The refitted network moved the code nearest 6 dB back-off
+  at ss and 85 C from 20 to 22, outside the bench's codes 19 to 21, and the bench failed as it
+  should, naming the codes it had run. It now runs codes 21 to 23 and reads 14.9% at code 22.
+- **A planted layout fault lost its via.** Once each row line ended at its own leaf, the via of
+  tests/faults/nand_on_lop.patch had nothing to land on. The patch now also carries the lop line
+  across the n half of the cell, and signoff caught the fault again.
+- **Scratch decks promised more than the whole circuit.** The array bench with 20 ohm line sources
+  read 12.96 dBm at slow and 85 C for the chosen network, the full bench 12.70 dBm, so a choice made
+  on the scratch decks is confirmed on the full bench before it is kept.
+- **NAND size.** On scratch decks of the drive study (schematic cells, extracted lines, code 63,
+  slow corner at 85 C, with a 5 ohm tree), NAND devices of 6 and 8 um against today's 4 um gave
+  edges 5 ps faster and 2 to 3 points less overlap, but 0.07 and 0.20 dB less output and 4 to 7 mW
+  more on vdd, because the wider NAND loads lop. The NAND stays at 4 um until it sits against the
+  switch. The disabled cells' carrier load was not refitted: AM-PM is 3.67 deg at worst on the
+  sweep, inside 8 deg though not the 4 deg target at slow.
+- **Unit-cell spread.** With the redrawn lines and the new returns, the 40-seed spread at slow fell
+  from 3.93 to 1.24% without a change to the cell, so the lines' edges, not the cell alone, set most
+  of it.
+
 ### Carrier skew and duty at the switch gates
 
 On the redrawn lines the carrier bench gives, over 20 samples at tt, 0.35 to 5.78 ps of skew at the
