@@ -813,8 +813,8 @@ the network fitted again.
 - **Scratch decks promised more than the whole circuit.** The array bench with 20 ohm line sources
   read 12.96 dBm at slow and 85 C for the chosen network, the full bench 12.70 dBm, so a choice made
   on the scratch decks is confirmed on the full bench before it is kept.
-- **NAND size.** On scratch decks of the drive study (schematic cells, extracted lines, code 63,
-  slow corner at 85 C, with a 5 ohm tree), NAND devices of 6 and 8 um against today's 4 um gave
+- **NAND size.** On scratch decks of the drive study, not kept (schematic cells, the first drawing's
+  extracted lines scaled to a 5 ohm, 1 pF tree, code 63, slow corner at 85 C), NAND devices of 6 and 8 um against today's 4 um gave
   edges 5 ps faster and 2 to 3 points less overlap, but 0.07 and 0.20 dB less output and 4 to 7 mW
   more on vdd, because the wider NAND loads lop. The NAND stays at 4 um until it sits against the
   switch. The disabled cells' carrier load was not refitted: AM-PM is 3.67 deg at worst on the
