@@ -434,3 +434,23 @@ The model part of the same revision, in which the model bench takes over the cod
      - medium
      - Not yet built.
      - Not yet covered; on the pending list.
+
+Faults found in the landed design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+
+   * - 46
+     - The LO stopped between bursts with a code still enabled leaves one switch of each enabled
+       cell on across the primary, and the stopped clk keeps the code.
+     - medium
+     - The datasheet says to reset or send code 0 first.
+     - Documents alone, no run.

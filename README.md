@@ -91,7 +91,7 @@ and the logic bench 2 seconds. In pa_array's configuration DRC took 247 s, LVS 1
 | vdd | supply | decoder, carrier chain, gates, drivers, bias and pre-charge rail, same range |
 | vss | ground | core ground: decoder, carrier chain, cells, bias and decoupling |
 | vss_rf | ground | return of the transformer's secondary and its tuning MIM, with bonds of its own |
-| lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels |
+| lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels, and must run while any cell is enabled |
 | clk | input | 305 MHz amplitude clock, a fixed phase of the carrier divided by 8 |
 | rst_n | input | decoder reset, active low, all cells off |
 | code[5:0] | input | amplitude code, sampled on the rising edge of clk; the enables change on the next rising edge |

@@ -33,6 +33,10 @@ With N cells enabled, the differential drain amplitude follows
 where R_u is one cell side's on-resistance (switch and cascode) and R_p the differential load that
 the transformer presents.
 
+The carrier must run whenever any cell is enabled. With the carrier stopped, one switch of every
+enabled cell stays on across half of the primary, and the decoder keeps its code because clk stops
+too. Take rst_n low, or let code 0 reach the enables, before the carrier stops.
+
 Two additions keep the cells inside their limits over the corners. While a drain is high, a 2 um
 PMOS lifts its cascode's source toward the rail vpre, so the cascode carries the drain peak less
 the lift instead of less vcas - Vth. Its gate comes from a two-inverter copy of the NAND and driver
@@ -54,7 +58,7 @@ lines high, so no pre-charge PMOS can feed the drains from vdd at power-up.
 | vdd | supply | decoder, carrier chain, gates, drivers, bias and pre-charge rail, same range |
 | vss | ground | core ground: decoder, carrier chain, cells, bias and decoupling |
 | vss_rf | ground | return of the transformer's secondary and its tuning MIM, with bonds of its own |
-| lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels |
+| lo_p, lo_n | input | phase-modulated carrier, 2.44 GHz, CMOS levels, and must run while any cell is enabled |
 | clk | input | 305 MHz amplitude clock, a fixed phase of the carrier divided by 8 |
 | rst_n | input | decoder reset, active low and asynchronous, all cells off |
 | code[5:0] | input | amplitude code, sampled on the rising edge of clk |
