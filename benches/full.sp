@@ -8,7 +8,6 @@ polar_pa full-code sequence: reset, code 0, 62, 63, 32, 0, 63, then 0
 
 .param vdd=1.20
 .param flo=2.44e9 tlo={1/flo} tclk={8/flo} edge=25p
-.param tend={10.5*tclk}
 
 * supplies through package and bond wire
 vsupply supply 0 {vdd}
@@ -35,15 +34,16 @@ rlo_n lo_n_source lo_n 50
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_source clk 50
 
-* reset, then codes 62, 63, 32, 0, 63 and 0 on falling clock edges
+* reset, then codes 62, 63, 32, 0, 63 and 0 on falling clock edges. Code 63 is held for six clocks,
+* so that the supplies have settled for 16 ns when the full-code window opens.
 vrst rst_source 0 pwl(0 0 {tclk/4} 0 {tclk/4+50p} {vdd})
 rrst rst_source rst_n 50
-vcode0 code0_source 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+50p} {vdd} {4.5*tclk} {vdd} {4.5*tclk+50p} 0
-+ {6.5*tclk} 0 {6.5*tclk+50p} {vdd} {7.5*tclk} {vdd} {7.5*tclk+50p} 0)
-vcode1 code1_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {4.5*tclk} {vdd} {4.5*tclk+50p} 0
-+ {6.5*tclk} 0 {6.5*tclk+50p} {vdd} {7.5*tclk} {vdd} {7.5*tclk+50p} 0)
-vcode5 code5_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {5.5*tclk} {vdd} {5.5*tclk+50p} 0
-+ {6.5*tclk} 0 {6.5*tclk+50p} {vdd} {7.5*tclk} {vdd} {7.5*tclk+50p} 0)
+vcode0 code0_source 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+50p} {vdd} {8.5*tclk} {vdd} {8.5*tclk+50p} 0
++ {10.5*tclk} 0 {10.5*tclk+50p} {vdd} {11.5*tclk} {vdd} {11.5*tclk+50p} 0)
+vcode1 code1_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {8.5*tclk} {vdd} {8.5*tclk+50p} 0
++ {10.5*tclk} 0 {10.5*tclk+50p} {vdd} {11.5*tclk} {vdd} {11.5*tclk+50p} 0)
+vcode5 code5_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {9.5*tclk} {vdd} {9.5*tclk+50p} 0
++ {10.5*tclk} 0 {10.5*tclk+50p} {vdd} {11.5*tclk} {vdd} {11.5*tclk+50p} 0)
 rcode0 code0_source code0 50
 rcode1 code1_source code1 50
 rcode2 code1_source code2 50
@@ -83,7 +83,7 @@ foreach row 0 1 2 3 4 5 6 7
     end
   end
 end
-tran 2p 34.426n 0 5p
+tran 2p 47.541n 0 5p
 set filetype=binary
 write full.raw
 .endc

@@ -6,6 +6,7 @@ import pytest
 import backoff
 import full_post
 import model as model_bench
+import power_post
 import powerup
 import sweep
 from polar_pa import array, blocks, measure, raw, reduced
@@ -26,14 +27,15 @@ def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer
                  network_ps=60, envelope_ps=300, ampm_deg=5.0, rail_drop=0.12, feed_ohm=6.0, bleed_ohm=80.0,
                  edges_ps={"near": (50, 70), "far": (80, 60)}, threshold=0.3):
     clock = 8 / F0
-    time = np.linspace(0, 8 * clock, 8 * 8 * 400 + 1)
+    half = full_post.HALF_WINDOW[0] - 0.5
+    time = np.linspace(0, (half + 2) * clock, int((half + 2) * 8 * 400) + 1)
     quiet = np.zeros_like(time)
     square = lambda delay, frequency: vdd * ((time >= delay) & (np.mod((time - delay) * frequency, 1.0) < 0.5))
     level = np.where(time > 2 * clock + envelope_ps * 1e-12, 1.5, 0.0)
     level = np.where(time > 4 * clock, amplitude, level)
-    level = np.where(time > 6 * clock, 1.0, level)
-    level = np.where(time > 7 * clock, 0.0, level)
-    shift = np.where((time > 6 * clock) & (time < 7 * clock), np.radians(ampm_deg), 0.0)
+    level = np.where(time > half * clock, 1.0, level)
+    level = np.where(time > (half + 1) * clock, 0.0, level)
+    shift = np.where((time > half * clock) & (time < (half + 1) * clock), np.radians(ampm_deg), 0.0)
     start = 10e-12
     gate_s = start + (buffer_ps + driver_ps) * 1e-12
     lag = 2 * math.pi * F0 * (gate_s + network_ps * 1e-12)
@@ -58,8 +60,8 @@ def full_vectors(amplitude=1.6, drain_amps=0.04, core_amps=0.03, vdd=1.2, buffer
     for line in ("lopcell", "loncell", "prpcell", "prncell"):
         vectors[f"v(xpa.{line})"] = quiet + 0.6
     for bit in range(1, 64):
-        vectors[f"v(xpa.en{bit})"] = np.where((time > 4.2 * clock) & (time < 6.2 * clock), vdd, 0.0)
-    vectors["v(xpa.en1)"] = np.where(time < 7.2 * clock, vdd, 0.0)
+        vectors[f"v(xpa.en{bit})"] = np.where((time > 4.02 * clock) & (time < (half + 0.2) * clock), vdd, 0.0)
+    vectors["v(xpa.en1)"] = np.where((time > 2.02 * clock) & (time < (half + 1.2) * clock), vdd, 0.0)
     for cell in array.cells():
         for side in "pn":
             for name in array.INNER:
@@ -259,6 +261,64 @@ def test_full_fails_when_the_decoder_did_not_switch():
     with pytest.raises(measure.MeasureError, match="still high"):
         full_post.figures(vectors)
 
+
+
+def test_full_power_window_must_follow_the_last_enable_step_by_16_ns():
+    clock = 8 / F0
+    vectors = full_vectors()
+    time = vectors["time"]
+    late = (full_post.FULL_WINDOW[0] * clock - 15e-9) / clock
+    vectors["v(xpa.en63)"] = np.where((time > late * clock) & (time < (full_post.HALF_WINDOW[0] - 0.3) * clock), 1.2, 0.0)
+    with pytest.raises(measure.MeasureError, match="after the last enable step"):
+        full_post.figures(vectors)
+    vectors["v(xpa.en63)"] = np.where((time > (late - 0.4) * clock) & (time < (full_post.HALF_WINDOW[0] - 0.3) * clock), 1.2, 0.0)
+    assert full_post.figures(vectors)["pdc_total_mw"] == pytest.approx(84.0, rel=1e-3)
+
+
+def power_vectors(drain_amps=0.07, core_amps=0.1, amplitude=1.7, vdd=1.2, step_clocks=2.02, stop_clocks=8.0):
+    clock = 8 / F0
+    time = np.linspace(0, stop_clocks * clock, int(stop_clocks * 8 * 400) + 1)
+    # a supply ring after the enable step, which dies before the window
+    ring = 0.02 * np.exp(-(time - step_clocks * clock) / 2e-9) * np.sin(2 * math.pi * time / 10e-9) * (time > step_clocks * clock)
+    return {
+        "time": time,
+        "v(supply)": np.full_like(time, vdd),
+        "v(supply_pa)": np.full_like(time, vdd),
+        "v(vdd)": np.full_like(time, vdd),
+        "v(vdd_pa)": np.full_like(time, vdd),
+        "i(vsupply)": -(core_amps + ring),
+        "i(vsupply_pa)": np.full_like(time, -drain_amps),
+        "v(rf_out)": amplitude * np.cos(2 * math.pi * F0 * time),
+        "v(xpa.en1)": np.where(time > step_clocks * clock, vdd, 0.0),
+        "v(xpa.en63)": np.where(time > step_clocks * clock, vdd, 0.0),
+    }
+
+
+def test_power_figures_from_known_waveforms():
+    found = power_post.figures(power_vectors())
+    assert found["pdc_total_mw"] == pytest.approx(1e3 * 1.2 * 0.17, rel=1e-3)
+    assert found["pdc_vdd_mw"] == pytest.approx(120.0, rel=1e-3)
+    assert found["pdc_drain_mw"] == pytest.approx(84.0, rel=1e-3)
+    assert found["pout_dbm"] == pytest.approx(10 * math.log10(1.7**2 / 100 / 1e-3), abs=0.01)
+    assert found["de_pct"] == pytest.approx(100 * 1.7**2 / 100 / 0.084, rel=1e-3)
+    assert found["settle_ns"] == pytest.approx(4.98 * 8 / F0 * 1e9, abs=0.05)
+    larger = power_post.figures(power_vectors(drain_amps=0.09, core_amps=0.08))
+    assert larger["pdc_drain_mw"] > larger["pdc_vdd_mw"]
+
+
+def test_power_fails_before_the_supplies_settle_or_without_a_step():
+    with pytest.raises(measure.MeasureError, match="under 16 ns"):
+        power_post.figures(power_vectors(step_clocks=3.0))
+    vectors = power_vectors()
+    vectors["v(xpa.en63)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="en63"):
+        power_post.figures(vectors)
+    vectors = power_vectors()
+    del vectors["i(vsupply_pa)"]
+    with pytest.raises(raw.RawError):
+        power_post.figures(vectors)
+    with pytest.raises(measure.MeasureError, match="deliver"):
+        power_post.figures(power_vectors(drain_amps=0.0))
 
 def model_vectors(powers_dbm, envelope_ps=600, buffer_ps=330, driver_ps=100, network_ps=60, vdd=1.2):
     clock = 8 / F0
