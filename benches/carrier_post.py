@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """p/n skew and duty at the cells' switch gates and on the carrier and pre-charge lines, from the carrier bench."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -108,18 +106,7 @@ def figures(vectors):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="default: carrier.raw in $SIGNOFF_DIR")
-    args = parser.parse_args()
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", ""), "carrier.raw")
-    try:
-        values = figures(raw.read(path))
-    except (OSError, raw.RawError, measure.MeasureError) as error:
-        print(f"carrier_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("carrier", __doc__, figures)
 
 
 if __name__ == "__main__":

@@ -34,16 +34,16 @@ rlo_n lo_n_source lo_n 50
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_source clk 50
 
-* reset, then codes 62, 63, 32, 0, 63 and 0 on falling clock edges. Code 63 is held for six clocks,
-* so that the supplies have settled for 16 ns when the full-code window opens.
+* reset, then codes 62, 63, 32, 0, 63 and 0 on falling clock edges. Code 63 is held for seven
+* clocks, so that the supplies have settled for 16 ns when the full-code window opens.
 vrst rst_source 0 pwl(0 0 {tclk/4} 0 {tclk/4+50p} {vdd})
 rrst rst_source rst_n 50
-vcode0 code0_source 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+50p} {vdd} {8.5*tclk} {vdd} {8.5*tclk+50p} 0
-+ {10.5*tclk} 0 {10.5*tclk+50p} {vdd} {11.5*tclk} {vdd} {11.5*tclk+50p} 0)
-vcode1 code1_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {8.5*tclk} {vdd} {8.5*tclk+50p} 0
-+ {10.5*tclk} 0 {10.5*tclk+50p} {vdd} {11.5*tclk} {vdd} {11.5*tclk+50p} 0)
-vcode5 code5_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {9.5*tclk} {vdd} {9.5*tclk+50p} 0
-+ {10.5*tclk} 0 {10.5*tclk+50p} {vdd} {11.5*tclk} {vdd} {11.5*tclk+50p} 0)
+vcode0 code0_source 0 pwl(0 0 {2.5*tclk} 0 {2.5*tclk+50p} {vdd} {9.5*tclk} {vdd} {9.5*tclk+50p} 0
++ {11.5*tclk} 0 {11.5*tclk+50p} {vdd} {12.5*tclk} {vdd} {12.5*tclk+50p} 0)
+vcode1 code1_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {9.5*tclk} {vdd} {9.5*tclk+50p} 0
++ {11.5*tclk} 0 {11.5*tclk+50p} {vdd} {12.5*tclk} {vdd} {12.5*tclk+50p} 0)
+vcode5 code5_source 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+50p} {vdd} {10.5*tclk} {vdd} {10.5*tclk+50p} 0
++ {11.5*tclk} 0 {11.5*tclk+50p} {vdd} {12.5*tclk} {vdd} {12.5*tclk+50p} 0)
 rcode0 code0_source code0 50
 rcode1 code1_source code1 50
 rcode2 code1_source code2 50
@@ -57,9 +57,9 @@ rload rf_out 0 50
 * copies of the pre-charge rail's feed and bleed resistors, which give their conductance at the
 * corner, so that the rail current follows from the voltages across the originals
 vprobe probe 0 0.1
-xfeedcopy probe feedcopy 0 rsil w=20e-6 l=27.3e-6
+xfeedcopy probe feedcopy 0 rsil w=20e-6 l=54.6e-6
 vfeedcopy feedcopy 0 0
-xbleedcopy probe bleedcopy 0 rsil w=10e-6 l=194e-6
+xbleedcopy probe bleedcopy 0 rsil w=10e-6 l=388e-6
 vbleedcopy bleedcopy 0 0
 
 * switch threshold at the corner: a copy of the switch, diode-connected at 100 nA a square
@@ -83,7 +83,7 @@ foreach row 0 1 2 3 4 5 6 7
     end
   end
 end
-tran 2p 47.541n 0 5p
+tran 2p 50.820n 0 5p
 set filetype=binary
 write full.raw
 .endc

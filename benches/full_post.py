@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the full-code bench from its raw file."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -19,9 +17,9 @@ PROBE_V = 0.1  # the resistor copies' source in the deck
 
 # Windows in clocks: the enables follow a code one clock after the edge that samples it. Code 63
 # reaches the enables at clock 4, and its window opens once the supplies have settled.
-FULL_WINDOW = (9, 10)
-HALF_WINDOW = (10.5, 11)
-FULL_HALF_WINDOW = (9.5, 10)
+FULL_WINDOW = (10, 11)
+HALF_WINDOW = (11.5, 12)
+FULL_HALF_WINDOW = (10.5, 11)
 STEP_62_EDGE = 2
 CODE_62_WINDOW = (3, 4)
 SETTLE_S = 16e-9
@@ -258,21 +256,7 @@ def figures(vectors):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="default: full.raw in $SIGNOFF_DIR")
-    args = parser.parse_args()
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", ""), "full.raw")
-    try:
-        log = Path(path).with_name("run.log")
-        if log.exists() and "Unable to open" in log.read_text(errors="replace"):
-            raise measure.MeasureError(f"{log}: the decoder's compiled RTL was not found")
-        values = figures(raw.read(path))
-    except (OSError, raw.RawError, measure.MeasureError) as error:
-        print(f"full_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("full", __doc__, figures, needs_decoder=True)
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ rload rf_out 0 50
 .control
 set num_threads=1
 save v(rf_out) v(lo_p) v(vdd) v(vdd_pa) v(supply) v(supply_pa) i(vsupply) i(vsupply_pa) v(xpa.en1) v(xpa.en63) v(xpa.vpre) v(xpa.vcas)
-tran 2p 26.3n 0 5p
+tran 2p 29.6n 0 5p
 set filetype=binary
 write power.raw
 .endc

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Settled DC power at code 63 from the power bench's raw file."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ from polar_pa import measure, raw  # noqa: E402
 
 CARRIER_HZ = 2.44e9
 CLOCK_S = 8 / CARRIER_HZ
-WINDOW = (7, 8)
+WINDOW = (8, 9)
 SETTLE_S = 16e-9
 
 
@@ -63,21 +61,7 @@ def figures(vectors):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", nargs="?", help="default: power.raw in $SIGNOFF_DIR")
-    args = parser.parse_args()
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", ""), "power.raw")
-    try:
-        log = Path(path).with_name("run.log")
-        if log.exists() and "Unable to open" in log.read_text(errors="replace"):
-            raise measure.MeasureError(f"{log}: the decoder's compiled RTL was not found")
-        values = figures(raw.read(path))
-    except (OSError, raw.RawError, measure.MeasureError) as error:
-        print(f"power_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main("power", __doc__, figures, needs_decoder=True)
 
 
 if __name__ == "__main__":

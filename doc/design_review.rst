@@ -210,7 +210,7 @@ cascode-source pre-charge. It was broken on paper twice more, first the revision
      - Extraction adds drain-to-source coupling that lifts the pre-charged source, and uses
        up the lv margin.
      - high
-     - The rail is fed through 10 ohm and has a fixed bleed of about 8 mA, so it sits at least 80 mV under vdd at
+     - The rail is fed through 20 ohm and has a fixed bleed of about 4 mA, so it sits at least 80 mV under vdd at
        every code. The array is drawn and extracted, and the full bench runs on it.
      - ``full`` on the extracted array (stress_lv, stress_lv_all).
    * - 21
@@ -454,3 +454,8 @@ Faults found in the landed design
      - medium
      - The datasheet says to reset or send code 0 first.
      - Documents alone, no run.
+   * - 47
+     - With code 63 held and both pins at 1.20 V, total DC power at tt settled at 203.1 mW.
+     - low
+     - Pre-charge rail through 20 ohm with a 4 mA bleed. The full bench reads settled power.
+     - ``power`` at tt, ``full``.

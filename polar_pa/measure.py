@@ -1,6 +1,7 @@
 """Figures of the RF-DAC taken from transient waveforms."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -175,3 +176,32 @@ def carrier_delay(time, carrier, buffered, gate, output, frequency, level, start
     _, output_phase = fundamental(time, output, frequency, start, cycles)
     network = -phase_difference(output_phase, gate_phase + 180.0) / 360.0 * period
     return buffer + driver + network
+
+
+def post_main(name, description, figures, needs_decoder=False):
+    """Command line of a deck's post script: read NAME.raw (or the given file), print its figures.
+
+    Returns the exit status, 1 on any reading or measuring failure. needs_decoder also fails a run
+    whose log shows that ngspice could not open the decoder's compiled RTL.
+    """
+    import argparse
+    import os
+    from pathlib import Path
+
+    from polar_pa import raw
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("raw", nargs="?", help=f"default: {name}.raw in $SIGNOFF_DIR")
+    args = parser.parse_args()
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", ""), f"{name}.raw")
+    try:
+        log = Path(path).with_name("run.log")
+        if needs_decoder and log.exists() and "Unable to open" in log.read_text(errors="replace"):
+            raise MeasureError(f"{log}: the decoder's compiled RTL was not found")
+        values = figures(raw.read(path))
+    except (OSError, raw.RawError, MeasureError) as error:
+        print(f"{name}_post: {error}", file=sys.stderr)
+        return 1
+    for label, value in values.items():
+        print(f"{label} = {value:.6g}")
+    return 0

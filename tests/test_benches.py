@@ -275,7 +275,7 @@ def test_full_power_window_must_follow_the_last_enable_step_by_16_ns():
     assert full_post.figures(vectors)["pdc_total_mw"] == pytest.approx(84.0, rel=1e-3)
 
 
-def power_vectors(drain_amps=0.07, core_amps=0.1, amplitude=1.7, vdd=1.2, step_clocks=2.02, stop_clocks=8.0):
+def power_vectors(drain_amps=0.07, core_amps=0.1, amplitude=1.7, vdd=1.2, step_clocks=2.02, stop_clocks=9.0):
     clock = 8 / F0
     time = np.linspace(0, stop_clocks * clock, int(stop_clocks * 8 * 400) + 1)
     # a supply ring after the enable step, which dies before the window
@@ -301,14 +301,14 @@ def test_power_figures_from_known_waveforms():
     assert found["pdc_drain_mw"] == pytest.approx(84.0, rel=1e-3)
     assert found["pout_dbm"] == pytest.approx(10 * math.log10(1.7**2 / 100 / 1e-3), abs=0.01)
     assert found["de_pct"] == pytest.approx(100 * 1.7**2 / 100 / 0.084, rel=1e-3)
-    assert found["settle_ns"] == pytest.approx(4.98 * 8 / F0 * 1e9, abs=0.05)
+    assert found["settle_ns"] == pytest.approx(5.98 * 8 / F0 * 1e9, abs=0.05)
     larger = power_post.figures(power_vectors(drain_amps=0.09, core_amps=0.08))
     assert larger["pdc_drain_mw"] > larger["pdc_vdd_mw"]
 
 
 def test_power_fails_before_the_supplies_settle_or_without_a_step():
     with pytest.raises(measure.MeasureError, match="under 16 ns"):
-        power_post.figures(power_vectors(step_clocks=3.0))
+        power_post.figures(power_vectors(step_clocks=4.0))
     vectors = power_vectors()
     vectors["v(xpa.en63)"] = np.zeros_like(vectors["time"])
     with pytest.raises(measure.MeasureError, match="en63"):

@@ -131,3 +131,25 @@ def test_carrier_delay_needs_edges_in_the_window():
         measure.carrier_delay(time, carrier * 0, buffered, gate, output, F0, 0.6, 6 / F0, 10 / F0)
     with pytest.raises(measure.MeasureError):
         measure.carrier_delay(time, carrier, buffered, gate * 0, output, F0, 0.6, 6 / F0, 10 / F0)
+
+
+def test_post_main_fails_on_a_missing_raw_file(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr("sys.argv", ["power_post", str(tmp_path / "power.raw")])
+    assert measure.post_main("power", "", lambda vectors: {"pdc_total_mw": 1.0}) == 1
+    assert "power_post" in capsys.readouterr().err
+
+
+def test_post_main_fails_when_the_decoder_did_not_load(monkeypatch, tmp_path):
+    (tmp_path / "run.log").write_text("Unable to open ./cosim1: no such file\n")
+    monkeypatch.setattr("sys.argv", ["full_post", str(tmp_path / "full.raw")])
+    assert measure.post_main("full", "", lambda vectors: {}, needs_decoder=True) == 1
+
+
+def test_post_main_prints_each_figure_of_a_good_raw_file(monkeypatch, tmp_path, capsys):
+    (tmp_path / "power.raw").write_text("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\n"
+                                        "No. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                                        "\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\t1.0\n 1\t1e-9\n\t3.0\n")
+    monkeypatch.setattr("sys.argv", ["power_post", str(tmp_path / "power.raw")])
+    status = measure.post_main("power", "", lambda vectors: {"peak_v": float(max(vectors["v(a)"]))})
+    assert status == 0
+    assert capsys.readouterr().out == "peak_v = 3\n"

@@ -13,7 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import full_post  # noqa: E402
 from polar_pa import raw  # noqa: E402
 
 CARRIER_HZ = 2.44e9
@@ -31,7 +33,7 @@ def finish(figure, axes, out):
 def drain_plot(run, out):
     vectors = raw.read(run / "full.raw")
     time = raw.vector(vectors, "time")
-    start = 5.5 * CLOCK_S
+    start = (full_post.FULL_WINDOW[0] + 0.5) * CLOCK_S
     inside = (time >= start) & (time <= start + 3 / CARRIER_HZ)
     shown = (time[inside] - start) * 1e12
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)

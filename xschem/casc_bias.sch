@@ -26,14 +26,14 @@ T {about 380 pF of MOS decoupling in 0.032 mm2: 12 mV of ripple at full code} 30
 T {and after the 0 to 62 step at fast, against 21 mV with half of it} 300 168 0 0 0.2 0.2 {}
 T {2 um long, so the channel still reaches 4.88 GHz} 300 186 0 0 0.2 0.2 {}
 T {pre-charge rail} 800 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R2 w=20e-6 l=27.3e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R2 w=20e-6 l=54.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l8 sig_type=std_logic lab=vpre}
-T {10 ohm feeds the 126 pre-charge PMOS} 600 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1000 100 0 0 {name=R3 w=10e-6 l=194e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+T {20 ohm feeds the 126 pre-charge PMOS} 600 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1000 100 0 0 {name=R3 w=10e-6 l=388e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 70 0 0 {name=l9 sig_type=std_logic lab=vpre}
 C {lab_pin.sym} 1000 130 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {bleed, about 8 mA, keeps vpre 80 mV under vdd when no cell draws} 900 180 0 0 0.2 0.2 {}
+T {bleed, about 4 mA, keeps vpre 80 mV under vdd when no cell draws} 900 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M1 l=10u w=10u ng=1 m=100 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 130 0 0 {name=l12 sig_type=std_logic lab=vss}

@@ -142,7 +142,7 @@ one period in the code-63 window.
 | spice/ | pa_array (written from the bit-to-position table), its wire resistances (written from the drawing), pa_xfmr and pa_network (pa_xfmr as tuned on the drawn array), the vdd decoupling, therm_dec's co-simulation view, polar_pa |
 | rtl/ | therm_dec in SystemVerilog |
 | layout/ | the array's Magic script, its make rules and the bit-to-position table |
-| benches/ | the full deck and its measurement, the sweep, the model bench, the array's own bench, the carrier, power-up and back-off benches, the drive options, the decoder's testbenches and flow script, the reduced circuit and the crossed corners |
+| benches/ | the full deck and its measurement, the settled power deck, the sweep, the model bench, the array's own bench, the carrier, power-up and back-off benches, the drive options, the decoder's testbenches and flow script, the reduced circuit and the crossed corners |
 | flow/ | the decoder's configuration, constraints and Tcl for the stock OpenROAD flow |
 | polar_pa/ | measurement code, the output model and its block simulations, the EVM model, the reduced circuit and the mismatch run |
 | tests/ | pytest tests of the measurements; tests/cases holds inputs that the project writes, tests/faults the planted faults |

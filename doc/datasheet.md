@@ -41,7 +41,7 @@ Two additions keep the cells inside their limits over the corners. While a drain
 PMOS lifts its cascode's source toward the rail vpre, so the cascode carries the drain peak less
 the lift instead of less vcas - Vth. Its gate comes from a two-inverter copy of the NAND and driver
 delay, fed by its own carrier lines (prp, prn), so it acts in disabled cells too. The rail is vdd
-through 10 ohm with an 8 mA bleed, which keeps it 80 mV under vdd when no cell draws. Every lifted
+through 20 ohm with a 4 mA bleed, which keeps it 80 mV under vdd when no cell draws. Every lifted
 source returns its charge to the drain when the drain next falls, and the full bench prints that
 current. Second, each disabled cell hangs a 24 fF MIM on each carrier line through a PMOS that its
 enable turns off. The carrier therefore reaches the switches later at low codes, which cancels the

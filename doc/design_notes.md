@@ -862,3 +862,64 @@ With 12 job slots and the model's three parallel parts at each corner, the load 
 most of the run, and each sweep segment took 66 minutes of wall time for about 28 CPU minutes. The
 sweep is the longest path, so fewer slots, or the carrier samples after the sweep, are the next
 things to try. It stays on the pending list.
+
+## Total DC power once the supplies settle
+
+The full bench read total DC power over clock 5 to 6, one clock after code 63 reached the enables
+and three after code 62 did. vdd was still ringing then, with a period near 10 ns, from its 2 nF of
+decoupling against the feed's 1 nH, and the feed's 0.1 ohm held both pins 7 to 10 mV under
+1.20 V. Both made the figure look better than it is: 195.7 mW in that clock, against 203.1 mW with
+the pins held at 1.20 V and the supplies settled (clock 7 to 8 of the power bench's first cut,
+which the kept circuit reads within 0.01 mW of clock 8 to 9).
+
+Two benches now read it settled. The power bench (benches/power.sp) holds both pins at 1.20 V,
+enables code 63 from the first clock and reads clock 8 to 9, which opens 19.4 ns after the enables
+rise. It runs at tt only, about 8 CPU minutes on the extracted array, and its project row
+pdc_total_settled holds the figure to 200 mW. The full bench holds code 63 for seven clocks and reads
+every full-code figure over clock 10 to 11, about 19.7 ns after the step. Its run grows from 34.4
+to 50.8 ns, so each point costs about 19 CPU minutes in place of 13. Both post scripts fail when the
+window opens less than 16 ns after the last enable step. A first cut held code 63 for six clocks
+and read clock 9 to 10. At ss, 1.14 V and 85 C the decoder's flops and enable buffers are slowest,
+and that window opened 15.92 ns after the step, so the post script refused it. One more clock of
+hold gave the margin.
+
+On the circuit of the time the full bench's settled figures (clock 9 to 10) were 199.4 mW and 35.8% drain
+efficiency at tt, 30.7% at fast and 85 C, and 3.26 V of cascode stress at fast and -20 C (against
+195.7 mW, 36.0%, 30.8% and 3.26 V in the old window). To find where vdd goes, we ran copies of the
+power bench's deck with a 0 V source in each block's vdd. At tt, code 63, settled:
+
+| block | vdd power (mW) |
+|---|---|
+| pa_array (NANDs, drivers, delay copies, carrier loads) | 64.7 |
+| carrier_buf (lop, lon, prp and prn chains) | 37.8 |
+| casc_bias (pre-charge rail: bleed and the cells' rail current) | 16.6 |
+| decoupling and the decoder's enable buffers | 0.1 |
+
+The rail sat at 1.062 V. Of its 13.8 mA, about 7.5 mA was the bleed (the rail's voltage over the
+bleed resistor) and the rest the cells' pre-charge current. The bleed exists to keep the rail 80 mV under vdd when no cell draws, so that a disabled
+cell's lifted source stays clear of the switch limit at fast. With a resistor feed that drop comes
+from the feed resistance times the bleed, so the bleed can fall as the feed rises, and the rail
+then sits lower at full code, where the cells' own current already pulls it down. The price is a
+smaller lift at full code, which costs drain efficiency at tt and fast and adds cascode stress at
+fast. At the slow corner the cells draw no rail current, so the rail, and every figure there,
+stays where it was.
+
+| attempt | feed, bleed | total at tt, pins at 1.20 V (mW) | drain efficiency at tt (%) | drain efficiency at fast, 85 C (%) | cascode at fast, -20 C (V) |
+|---|---|---|---|---|---|
+| circuit of the time | 10 ohm, 8 mA | 203.1 | 37.47 | 30.70 | 3.261 |
+| 1 | 15 ohm, 5.4 mA | 199.6 | 37.35 | not run | not run |
+| 2, kept | 20 ohm, 4 mA | 197.7 | 37.25 | 30.38 | 3.294 |
+| 3 | 30 ohm, 2.7 mA | 195.6 | 37.08 | not run | not run |
+
+The first was too close to the limit, and the third would have cost drain efficiency at fast and
+85 C, which has 0.7 points of margin, roughly twice what the second costs. Removing carrier_buf's
+cross-coupled output keepers, tried only to size their share, saved 2.8 mW, but the keepers hold
+the two carrier phases together and were left in. The attempts' tt figures come from the power
+bench's deck run directly in ngspice with the changed resistors and the ammeters, and the fast
+figures from the full bench's deck (clock 9 to 10) run the same way. The kept circuit was then run through
+`signoff sim`: the power bench gave 197.64 mW at tt (vdd 113.3 mW, vdd_pa 84.4 mW), the full bench
+(clock 9 to 10) 194.1 mW, 14.68 dBm and 35.6% drain efficiency at tt, and the back-off bench 14.93% at code 22 at
+ss, 1.14 V and 85 C (14.90% before). With the final window (clock 10 to 11) the full bench gave
+194.3 mW, 14.68 dBm and 35.6% at tt, 30.37% drain efficiency at fast and 85 C, and 12.73 dBm and
+27.39% at ss, 1.14 V and 85 C, where the circuit of the time read 12.73 dBm and 27.38% in the same
+window.
