@@ -34,7 +34,9 @@ with the series resistance of its buses and trees from the drawing. carrier_buf,
 decoder's enable buffers, the transformer and the decoupling are schematics and SPICE. The
 decoder's RTL runs in Icarus inside ngspice. Supplies are fed through 1 nH and 0.1 ohm, and vss and
 vss_rf each return through 0.3 nH of bonds. The full bench runs reset, code 0, 62, 63, 32, 0, 63
-and 0, and the sweep runs codes 0 to 63 through the decoder in three segments. The model bench
+and 0, holds code 63 for seven clocks and reads its full-code figures over the last, once the
+supplies have settled. The power bench holds both supply pins at 1.20 V and reads code 63 at tt
+19 ns after the step. The sweep runs codes 0 to 63 through the decoder in three segments. The model bench
 takes its corner table from the reduced circuit, its mismatch from one cell at 40 seeds and its
 agreement and skew from eight codes on the whole circuit. Corners are tt (1.20 V, 27 C), slow (ss,
 1.14 V, -20 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), and the full bench also runs
@@ -43,45 +45,45 @@ every figure with its minimum, typical and maximum.
 
 | figure | limit | tt | slow | fast | source, bench |
 |---|---|---|---|---|---|
-| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 15.10 / 14.11 (14.67 at 27 C) | 14.08 / 12.70 (open) | 15.57 / 14.71 | extracted, full |
-| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 40.0 / 31.5 | 36.5 / 27.4 (open) | 37.7 / 30.8 | extracted, full |
-| efficiency from every supply at code 63 (%), own temperature | | 15.0 | 16.5 | 12.7 | extracted, full |
-| total DC power at code 63 (mW), own temperature | 200 at tt | 195.7 | 155.4 | 232.7 | extracted, full |
-| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.89 / 2.51 | 2.52 / 2.14 | 3.26 / 2.82 | extracted, full |
-| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.241 / 1.225 | 1.203 / 1.168 | 1.291 / 1.278 | extracted, full |
-| any thin-oxide device or carrier input (V), -20 C / 85 C | 1.32, project row | 1.326 / 1.311 (open) | 1.277 / 1.256 | 1.376 / 1.361 (open) | extracted, full |
-| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 0.66 / 2.08 | 0.39 / 0.94 | 0.44 / 0.97 | extracted, full |
-| switch overlap at code 63 (% of the period), own temperature | | 16.6 | 19.2 | 17.3 | extracted, full |
+| full-code output (dBm), -20 C / 85 C | 13, and 14 at tt | 15.10 / 14.12 (14.68 at 27 C) | 14.10 / 12.73 (open) | 15.58 / 14.72 | extracted, full |
+| drain efficiency at code 63 (%), -20 C / 85 C | 30 | 39.6 / 31.1 | 36.4 / 27.4 (open) | 37.4 / 30.4 | extracted, full |
+| efficiency from every supply at code 63 (%), own temperature | | 15.1 | 16.7 | 12.8 | extracted, full |
+| total DC power at code 63 (mW), own temperature | 200 at tt | 194.3 | 154.1 | 230.8 | extracted, full |
+| total DC power at code 63 with both pins at 1.20 V (mW), and efficiency from every supply (%) | 200, project row | 197.6, 15.9 | | | extracted, power |
+| cascode drain-source peak (V), -20 C / 85 C | 3.6 | 2.91 / 2.53 | 2.53 / 2.14 | 3.29 / 2.85 | extracted, full |
+| switch terminal peak (V), -20 C / 85 C | 1.32 | 1.242 / 1.226 | 1.208 / 1.171 | 1.294 / 1.280 | extracted, full |
+| any thin-oxide device or carrier input (V), -20 C / 85 C | 1.32, project row | 1.325 / 1.311 (open) | 1.279 / 1.256 | 1.376 / 1.361 (open) | extracted, full |
+| phase step code 63 to 32 (deg), -20 C / 85 C | 8, project row | 0.48 / 2.43 | 1.40 / 1.45 | 0.61 / 1.50 | extracted, full |
+| switch overlap at code 63 (% of the period), own temperature | | 16.6 | 19.4 | 17.2 | extracted, full |
 | rising code steps, 0 to 63 | 63 | 63 | 63 | 63 | extracted, sweep |
-| AM-PM, codes 32 to 63 (deg) | 8 | 3.39 | 3.67 | 1.76 | extracted, sweep |
-| drain efficiency at the code nearest 6 dB back-off (%) | 18 | 22.5 (code 14) | 20.6 (code 20) | 19.3 (code 13) | extracted, sweep |
+| AM-PM, codes 32 to 63 (deg) | 8 | 3.38 | 3.63 | 1.84 | extracted, sweep |
+| drain efficiency at the code nearest 6 dB back-off (%) | 18 | 22.5 (code 14) | 20.6 (code 20) | 19.2 (code 13) | extracted, sweep |
 | the same at ss, 1.14 V and 85 C (%) | 18, project row | | 14.9 (code 22, open) | | extracted, backoff |
 | 20 MHz 64-QAM EVM, 8 dB back-off (dB) | -28 | -40.2 | -40.7 | -39.6 | model, model |
 | model against the extracted array, eight codes (dB) | 0.5 | 0.68 (open) | 1.41 (open) | 0.66 (open) | model and extracted, model |
-| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.98 | 1.24 (open) | 0.77 | schematic cells, model |
-| switch-gate p/n skew, worst of 20 samples (ps) | 3, project row | 5.78 (open) | 10.78, 4 samples unmeasured (open) | 5.11 (open) | schematic cells on the extracted lines, carrier |
-| switch-gate duty, 20 samples (%) | 48 to 52, project row | 54.9 to 59.6 (open) | 31.6 to 83.0 (open) | 53.0 to 56.3 (open) | schematic cells on the extracted lines, carrier |
-| vdd_pa lift with vdd first (mV), -20 C / 85 C | 20, project row | | | 8.0 / 8.0 | reduced circuit of schematic cells, 100 ns ramps, powerup |
+| unit-cell amplitude sigma, 40 seeds (%) | 1, project row | 0.98 | 1.22 (open) | 0.78 | schematic cells, model |
+| switch-gate p/n skew, worst of 20 samples (ps) | 3, project row | 5.78 (open) | 10.50, 4 samples unmeasured (open) | 5.10 (open) | schematic cells on the extracted lines, carrier |
+| switch-gate duty, 20 samples (%) | 48 to 52, project row | 54.9 to 59.6 (open) | 32.0 to 81.7 (open) | 53.0 to 56.3 (open) | schematic cells on the extracted lines, carrier |
+| vdd_pa lift with vdd first (mV), -20 C / 85 C | 20, project row | | | 8.0 / 8.1 | reduced circuit of schematic cells, 100 ns ramps, powerup |
 | array alone at code 63 (dBm) | 10, project row | 14.82 | 14.41 | 14.78 | extracted, array |
 | decoder testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL, logic |
 | decoder routing violations, worst slack at slow / fast (ns) | 0, 0 | 0, 0.467 / 0.192 | | | routed, flow |
 
-The figures come from `.ci/run` on a clean clone of commit 551da2f on this machine, with an empty
-HOME. It passed in 4237 s (71 minutes) on 8 cores: pa_array's configuration ended in SIGNOFF PASS
+The figures come from `.ci/run` on a clean clone of commit 0468ea2 on this machine, with an empty
+HOME. It passed in 3905 s (65 minutes) on 8 cores: pa_array's configuration ended in SIGNOFF PASS
 (DRC, LVS, extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN,
 with every failing row on the pending list and its decoder fault caught. The run is over the hour
-that CI aims at, and that is on the pending list. The commits after 551da2f fold the generated decks' ground returns into one string
-(the sweep, reduced and block decks came out byte for byte the same), time the carrier delay in the
-code-63 window alone (only the printed carrier delay at slow and 85 C moves, from 902 to 492 ps,
-recomputed from the CI run's waveforms), and change tests and documents.
+that CI aims at, and that is on the pending list. The commits after 0468ea2 change documents and
+plots only.
 
-CPU time of each bench in that run, from the benches' own accounting (sweep, model, back-off) and
-from the simulator processes for the others: the sweep 84, 74 and 89 minutes at tt, slow and fast
-(three segments each), the model bench 26, 25 and 26, each full-bench point 12 to 15 minutes (seven
-points), the back-off bench 12, the power-up bench about 3.5 a point (two points), the carrier bench
-about half a minute a sample (60 samples), the array's own bench about 3 a corner, the flow about 3,
-and the logic bench 2 seconds. In pa_array's configuration DRC took 247 s, LVS 114 s and extraction
-86 s of wall time. The two configurations run side by side with 12 job slots.
+CPU time of each bench: the sweep 72, 66 and 75 minutes at tt, slow and fast (three segments each),
+the model bench 26, 26 and 22, and the back-off bench 8, from the benches' own accounting in that
+run. Each full-bench point costs 18 to 20 minutes (seven points) and the power bench about 8, from
+`signoff sim` runs of the same circuit and benches with at most six simulations on the 8 cores,
+because CI's load stretched them to 46 to 53 and 20 minutes of wall time. The power-up bench takes about 2 a point (two points), the
+carrier bench about half a minute a sample (60 samples), the array's own bench about 3 a corner, the
+flow about 3, and the logic bench 2 seconds. In pa_array's configuration DRC took 218 s, LVS 126 s
+and extraction 122 s of wall time. The two configurations run side by side with 12 job slots.
 
 ## Ports
 
@@ -111,6 +113,7 @@ the pending list it ends in `SIGNOFF OPEN`.
 | `make` | netlists the schematics, draws and extracts the array, compiles the decoder and runs the full bench at tt |
 | `make layout`, `make extract` | the array's layout from layout/pa_array.tcl, and its merged extraction |
 | `make sweep` | runs the code sweep at tt |
+| `signoff sim signoff/polar_pa.toml power --corner tt` | settled total DC power at code 63 with both supply pins held at 1.20 V |
 | `make model` | runs the model bench at tt: block parameters, the corner table, 40 mismatch seeds, eight codes on the whole circuit and the EVM |
 | `signoff sim signoff/polar_pa.toml logic` | runs the decoder's self-checking testbench and reset test in Icarus |
 | `signoff sim signoff/polar_pa.toml flow` | takes the decoder through the stock OpenROAD flow and times it at slow and fast |

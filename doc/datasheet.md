@@ -78,42 +78,47 @@ lines high, so no pre-charge PMOS can feed the drains from vdd at power-up.
 ## Figures
 
 Typical is tt at 27 C. Minimum and maximum are taken over the three corners (tt, slow and fast of
-the operating conditions), and for the full bench over both temperature ends of each corner too. The
-source column says what was simulated: the drawn array extracted (in the whole circuit with the
+the operating conditions), and for the full bench over both temperature ends of each corner too.
+The source column says what was simulated: the drawn array extracted (in the whole circuit with the
 decoder, carrier buffer, bias and transformer, or alone), the schematic cells, or the model, and
-which bench made the figure. Every figure comes from the run of `.ci/run` on a clean clone of commit
-551da2f that the README names. Where two efficiencies are given, the first is drain efficiency as
-the specification defines it (output over the drain supply's power), and the second counts every
-supply, the pre-charge rail's charge among them, which returns to the drains every cycle.
+which bench made the figure. Every figure comes from the run of `.ci/run` on a clean clone of
+commit 0468ea2 that the README names. Full-code figures are read over one clock that opens about 20
+ns after code 63 reaches the enables, once the supplies have settled, and the settled total DC
+power with both supply pins held at 1.20 V comes from the power bench. Where two efficiencies are
+given, the first is drain efficiency as the specification defines it (output over the drain
+supply's power), and the second counts every supply, the pre-charge rail's charge among them, which
+returns to the drains every cycle.
 
 | figure | condition | min | typ | max | limit | source, bench |
 |---|---|---|---|---|---|---|
-| output (dBm) | code 63 | 12.70 (slow, 85 C, open) | 14.67 | 15.57 (fast, -20 C) | 13, and 14 at tt | extracted, full |
-| drain efficiency (%) | code 63 | 27.4 (slow, 85 C, open) | 36.0 | 40.0 (tt, -20 C) | 30 | extracted, full |
-| efficiency from every supply (%) | code 63 | 12.3 (slow, 85 C) | 15.0 | 16.5 (slow, -20 C) | | extracted, full |
-| total DC power (mW) | code 63 | 151.3 (slow, 85 C) | 195.7 | 233.5 (fast, -20 C) | 200 at tt | extracted, full |
-| pre-charge rail current (mA) | code 63 | 0.0 (slow) | 5.9 | 9.3 (fast, -20 C) | | extracted, full |
-| cascode drain-source peak (V) | reset, 0, 62, 63, 32, 0, 63, 0 | 2.14 | 2.71 | 3.26 (fast, -20 C) | 3.6 | extracted, full |
-| switch terminal peak (V) | same sequence | 1.168 | 1.234 | 1.291 (fast, -20 C) | 1.32 | extracted, full |
-| any thin-oxide device or carrier input (V) | same sequence | 1.256 | 1.321 (open) | 1.376 (fast, -20 C, open) | 1.32, project row | extracted, full |
-| phase step, code 63 to 32 (deg) | half a clock after the step | 0.39 | 0.51 | 2.08 (tt, 85 C) | 8, project row | extracted, full |
-| switch-gate rise and fall, 10 to 90% (ps) | code 63, near cell | 57 and 43 (fast, -20 C) | 71 and 56 | 86 and 74 (slow, 85 C) | | extracted, full |
-| both switches of a cell on (% of the period) | code 63 | 13.5 (fast, -20 C) | 16.6 | 20.2 (slow, 85 C) | | extracted, full |
+| output (dBm) | code 63 | 12.73 (slow, 85 C, open) | 14.68 | 15.58 (fast, -20 C) | 13, and 14 at tt | extracted, full |
+| drain efficiency (%) | code 63 | 27.4 (slow, 85 C, open) | 35.6 | 39.6 (tt, -20 C) | 30 | extracted, full |
+| efficiency from every supply (%) | code 63 | 12.5 (slow, 85 C) | 15.1 | 16.7 (slow, -20 C) | | extracted, full |
+| total DC power (mW) | code 63 | 150.2 (slow, 85 C) | 194.3 | 231.6 (fast, -20 C) | 200 at tt | extracted, full |
+| total DC power, both supply pins at 1.20 V (mW) | code 63, tt | | 197.6 | | 200, project row | extracted, power |
+| efficiency from every supply, both pins at 1.20 V (%) | code 63, tt | | 15.9 | | | extracted, power |
+| pre-charge rail current (mA) | code 63 | 0.0 (slow) | 5.1 | 8.2 (fast, -20 C) | | extracted, full |
+| cascode drain-source peak (V) | reset, 0, 62, 63, 32, 0, 63, 0 | 2.14 | 2.73 | 3.29 (fast, -20 C) | 3.6 | extracted, full |
+| switch terminal peak (V) | same sequence | 1.171 | 1.235 | 1.294 (fast, -20 C) | 1.32 | extracted, full |
+| any thin-oxide device or carrier input (V) | same sequence | 1.256 | 1.320 | 1.376 (fast, -20 C, open) | 1.32, project row | extracted, full |
+| phase step, code 63 to 32 (deg) | half a clock after the step | 0.48 | 1.25 | 2.43 (tt, 85 C) | 8, project row | extracted, full |
+| switch-gate rise and fall, 10 to 90% (ps) | code 63, near cell | 56 and 43 (fast, -20 C) | 69 and 56 | 85 and 74 (slow, 85 C) | | extracted, full |
+| both switches of a cell on (% of the period) | code 63 | 13.5 (fast, -20 C) | 16.6 | 20.3 (slow, 85 C) | | extracted, full |
 | rising code steps | codes 0 to 63 through the decoder | 63 | 63 | 63 | 63 | extracted, sweep |
-| AM-PM (deg) | codes 32 to 63 | 1.76 (fast) | 3.39 | 3.67 (slow) | 8 | extracted, sweep |
+| AM-PM (deg) | codes 32 to 63 | 1.84 (fast) | 3.38 | 3.63 (slow) | 8 | extracted, sweep |
 | code nearest 6 dB back-off | | 13 (fast) | 14 | 20 (slow) | | extracted, sweep |
-| drain efficiency at that code (%) | | 19.3 (fast) | 22.5 | 22.5 | 18 | extracted, sweep |
+| drain efficiency at that code (%) | | 19.2 (fast) | 22.5 | 22.5 | 18 | extracted, sweep |
 | drain efficiency near 6 dB back-off at ss, 1.14 V, 85 C (%) | code 22 | | | 14.9 (open) | 18, project row | extracted, backoff |
 | 20 MHz 64-QAM EVM (dB) | average output 8 dB under code 63, worst of 8 mismatch draws | -40.7 (slow) | -40.2 | -39.6 (fast) | -28 | model, model |
 | EVM of the lookup alone (dB) | no mismatch, skew or noise | -42.0 (slow) | -40.7 | -40.0 (fast) | | model, model |
 | model against the extracted array (dB) | largest of codes 4 to 63 | 0.66 (fast, open) | 0.68 (open) | 1.41 (slow, open) | 0.5 | model and extracted, model |
 | amplitude skew after the 3.58 ns alignment (ps) | code 0 to 63 | -50 (fast) | -13 | 209 (slow) | | extracted, model |
-| unit-cell amplitude sigma (%) | 40 seeds, code 32 | 0.77 (fast) | 0.98 | 1.24 (slow, open) | 1, project row | schematic cells, model |
-| unit-cell phase sigma (deg) | 40 seeds, code 32 | 0.73 | 0.78 | 1.26 (slow) | | schematic cells, model |
-| switch-gate p/n skew (ps) | worst of 20 mismatch samples, code 32 | 5.11 (fast, open) | 5.78 (open) | 10.78 (slow, 4 samples unmeasured, open) | 3, project row | schematic cells on the extracted lines, carrier |
-| switch-gate duty (%) | 20 mismatch samples | 31.6 (slow, open) | 54.9 to 59.6 (open) | 83.0 (slow, open) | 48 to 52, project row | schematic cells on the extracted lines, carrier |
-| vdd_pa lift with vdd first (mV) | code 63 out of reset, fast, 100 ns ramps | | | 8.0 | 20, project row | reduced circuit, powerup |
-| cascode and thin-oxide peak at power-up (V) | fast, -20 C | | | 3.14 and 1.347 | 3.6 and 1.32 | reduced circuit, powerup |
+| unit-cell amplitude sigma (%) | 40 seeds, code 32 | 0.78 (fast) | 0.98 | 1.22 (slow, open) | 1, project row | schematic cells, model |
+| unit-cell phase sigma (deg) | 40 seeds, code 32 | 0.73 | 0.79 | 1.26 (slow) | | schematic cells, model |
+| switch-gate p/n skew (ps) | worst of 20 mismatch samples, code 32 | 5.10 (fast, open) | 5.78 (open) | 10.50 (slow, 4 samples unmeasured, open) | 3, project row | schematic cells on the extracted lines, carrier |
+| switch-gate duty (%) | 20 mismatch samples | 32.0 (slow, open) | 54.9 to 59.6 (open) | 81.7 (slow, open) | 48 to 52, project row | schematic cells on the extracted lines, carrier |
+| vdd_pa lift with vdd first (mV) | code 63 out of reset, fast, 100 ns ramps | | | 8.1 | 20, project row | reduced circuit, powerup |
+| cascode and thin-oxide peak at power-up (V) | fast, -20 C | | | 3.20 and 1.347 | 3.6 and 1.32 | reduced circuit, powerup |
 | array alone (dBm) | code 63 | 14.41 (slow) | 14.82 | 14.78 (fast) | 10, project row | extracted, array |
 | decoder testbench failures | every ordered code pair, 4,000 random cycles, 96 resets | | 0 | | 0 | RTL in Icarus, logic |
 | outputs unknown after reset | from unknown inputs | | 0 | | 0 | RTL in Icarus, logic |
@@ -176,30 +181,28 @@ rf_out at code 63.
 
 | corner, temperature | envelope delay (ps) | carrier delay (ps) | phase change after the sampling edge (ns) |
 |---|---|---|---|
-| tt, 27 C | 688 | 383 | 3.58 |
-| tt, -20 C | 675 | 377 | 3.58 |
+| tt, 27 C | 687 | 383 | 3.58 |
+| tt, -20 C | 675 | 378 | 3.58 |
 | tt, 85 C | 703 | 392 | 3.59 |
-| slow, -20 C | 1049 | 476 | 3.85 |
-| slow, 85 C | 1070 | 492 | 3.86 |
-| fast, -20 C | 530 | 290 | 3.52 |
-| fast, 85 C | 574 | 309 | 3.54 |
+| slow, -20 C | 1048 | 476 | 3.85 |
+| slow, 85 C | 1070 | 493 | 3.86 |
+| fast, -20 C | 530 | 291 | 3.52 |
+| fast, 85 C | 574 | 310 | 3.54 |
 
 The last column is one clock plus the envelope delay less the carrier delay, the moment at which
 the baseband should change the carrier's phase at lo_p so that amplitude and phase of a symbol meet
-at rf_out. The carrier delay at slow and 85 C is recomputed from the CI run's waveforms with the
-measurement that times the chain inside the code-63 window (the run itself printed 902 ps, one
-period high, because the chain lets the first edge after the start pass). The decoder view now
-takes its flop delays from the Liberty of the nearest characterised corner, and the slow Liberty
-is for 1.08 V and 125 C, so the slow rows are a pessimistic bound: they moved about 0.27 ns later
-with it. We still publish 3.58 ns after the rising clk edge that samples the code, which leaves at
-most 0.06 ns of skew at tt and fast and up to 0.28 ns at slow. The model bench applies what is left
-after 3.58 ns to the EVM: -13, 209 and -50 ps at tt, slow and fast, which leaves the EVM at -40.7 dB
-at slow.
+at rf_out. The carrier delay is timed inside the code-63 window, where every edge of the chain has
+passed. The decoder view takes its flop delays from the Liberty of the nearest characterised
+corner, and the slow Liberty is for 1.08 V and 125 C, so the slow rows are a pessimistic bound:
+they moved about 0.27 ns later with it. We still publish 3.58 ns after the rising clk edge that
+samples the code, which leaves at most 0.06 ns of skew at tt and fast and up to 0.28 ns at slow.
+The model bench applies what is left after 3.58 ns to the EVM: -13, 209 and -50 ps at tt, slow and
+fast, which leaves the EVM at -40.7 dB at slow.
 
 ## Plots
 
 All plots except the switch-gate edges and the layout are drawn by `make plots` (tools/plots.py)
-from the CI run on 551da2f. Output and drain efficiency
+from the CI run on 0468ea2. Output and drain efficiency
 against code, and the transfer curves, come from the sweep bench at each corner on the extracted
 array, one point a code, with the phase taken against code 63. The drains are from the full bench at
 tt, in the last half of the code-63 window. The EVM curves are the model's at each corner, with the

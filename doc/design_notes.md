@@ -923,3 +923,10 @@ ss, 1.14 V and 85 C (14.90% before). With the final window (clock 10 to 11) the 
 194.3 mW, 14.68 dBm and 35.6% at tt, 30.37% drain efficiency at fast and 85 C, and 12.73 dBm and
 27.39% at ss, 1.14 V and 85 C, where the circuit of the time read 12.73 dBm and 27.38% in the same
 window.
+
+`.ci/run` on a clean clone of 0468ea2 passed in 3905 s and gave the same figures: 197.64 mW from the
+power bench and 194.3 mW from the full bench at tt, 30.37% drain efficiency at fast and 85 C, and
+12.73 dBm and 27.39% at ss, 1.14 V and 85 C. The model's agreement at slow read 1.407 dB (1.41 dB
+before), the back-off bench 14.93% (14.90%), and the sweep's back-off efficiency at fast 19.24%
+(19.3%). The thin-oxide figure at tt and 27 C fell to 1.320 V, under the row's 1.32 V, but tt at
+-20 C still reads 1.325 V.
