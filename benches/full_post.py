@@ -22,7 +22,6 @@ HALF_WINDOW = (11.5, 12)
 FULL_HALF_WINDOW = (10.5, 11)
 STEP_62_EDGE = 2
 CODE_62_WINDOW = (3, 4)
-SETTLE_S = 16e-9
 
 # Switch-gate probes: a cell of the bottom row beside the carrier roots and enable entries, and the
 # far corner of the top row. Both stay enabled at code 32, the lowest code of the sequence that
@@ -44,26 +43,16 @@ CARRIER_INPUT_NODES = {
 
 
 def check_enables(time, vectors, start, stop):
-    """The decoder must really have switched every cell on in the window, and off again at the end.
-
-    The last enable step before the window must also lie at least SETTLE_S back, so that the
-    supplies' ring after the step is over when the DC power is read.
-    """
+    """The decoder must really have switched every cell on in the window, and off again at the end,
+    and the supplies must have settled after its last step."""
     supply = raw.vector(vectors, "v(supply)")
-    steps = []
-    for name in ("v(xpa.en1)", "v(xpa.en63)"):
-        enable = raw.vector(vectors, name)
+    enables = {name: raw.vector(vectors, name) for name in ("v(xpa.en1)", "v(xpa.en63)")}
+    for name, enable in enables.items():
         if measure.mean(time, enable, start, stop) < 0.9 * measure.mean(time, supply, start, stop):
             raise measure.MeasureError(f"{name} is not high at code 63; did the decoder run?")
         if enable[-1] > 0.1 * supply[-1]:
             raise measure.MeasureError(f"{name} is still high after the return to code 0")
-        half = supply[0] / 2
-        steps += measure.crossings(time, enable, half, True, stop=start) + measure.crossings(time, enable, half, False, stop=start)
-    if not steps:
-        raise measure.MeasureError("no enable rises before the full-code window; did the decoder run?")
-    if start - max(steps) < SETTLE_S:
-        raise measure.MeasureError(f"the full-code window opens {1e9 * (start - max(steps)):.2f} ns after the last "
-                                   f"enable step, under {1e9 * SETTLE_S:.0f} ns")
+    measure.check_settled(time, enables, supply[0] / 2, start)
 
 
 def phase_against_carrier(time, vectors, window):

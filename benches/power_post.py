@@ -11,33 +11,17 @@ from polar_pa import measure, raw  # noqa: E402
 CARRIER_HZ = 2.44e9
 CLOCK_S = 8 / CARRIER_HZ
 WINDOW = (8, 9)
-SETTLE_S = 16e-9
-
-
-def enable_step(time, vectors):
-    """Time of the last crossing of half the supply by en1 or en63, the code step that the window follows."""
-    half = raw.vector(vectors, "v(supply)")[0] / 2
-    steps = []
-    for name in ("v(xpa.en1)", "v(xpa.en63)"):
-        edges = [*measure.crossings(time, raw.vector(vectors, name), half, True),
-                 *measure.crossings(time, raw.vector(vectors, name), half, False)]
-        if not edges:
-            raise measure.MeasureError(f"{name} never crosses half the supply; did the decoder run?")
-        steps.append(max(edges))
-    return max(steps)
 
 
 def figures(vectors):
     time = raw.vector(vectors, "time")
     start, stop = (clocks * CLOCK_S for clocks in WINDOW)
-    step = enable_step(time, vectors)
-    if start - step < SETTLE_S:
-        raise measure.MeasureError(f"the window opens {1e9 * (start - step):.2f} ns after the last enable step, "
-                                   f"under {1e9 * SETTLE_S:.0f} ns")
     supply = raw.vector(vectors, "v(supply)")
-    for name in ("v(xpa.en1)", "v(xpa.en63)"):
-        if measure.mean(time, raw.vector(vectors, name), start, stop) < 0.9 * supply[0]:
+    enables = {name: raw.vector(vectors, name) for name in ("v(xpa.en1)", "v(xpa.en63)")}
+    for name, enable in enables.items():
+        if measure.mean(time, enable, start, stop) < 0.9 * supply[0]:
             raise measure.MeasureError(f"{name} is not high in the window")
+    settled_s = measure.check_settled(time, enables, supply[0] / 2, start)
 
     # DC power at the pins, sources deliver negative current
     core_w = -measure.mean(time, raw.vector(vectors, "v(vdd)") * raw.vector(vectors, "i(vsupply)"), start, stop)
@@ -56,7 +40,7 @@ def figures(vectors):
         "de_all_pct": 100 * pout_w / (drain_w + core_w),
         "vdd_pin_v": measure.mean(time, raw.vector(vectors, "v(vdd)"), start, stop),
         "vdd_pa_pin_v": measure.mean(time, raw.vector(vectors, "v(vdd_pa)"), start, stop),
-        "settle_ns": 1e9 * (start - step),
+        "settle_ns": 1e9 * settled_s,
     }
 
 

@@ -1,11 +1,17 @@
 """Figures of the RF-DAC taken from transient waveforms."""
 
+import argparse
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 LOAD_OHM = 50.0
+
+# A DC power reading waits this long after the last enable step, so that the supplies' ring has died
+SETTLE_S = 16e-9
 
 
 class MeasureError(ValueError):
@@ -178,16 +184,27 @@ def carrier_delay(time, carrier, buffered, gate, output, frequency, level, start
     return buffer + driver + network
 
 
+def check_settled(time, enables, level, start):
+    """Time from the last crossing of level by any enable before start to start; fails under SETTLE_S.
+
+    enables is {name: waveform}. A window with no enable step before it fails too, since then the
+    decoder did not run.
+    """
+    steps = [moment for name, values in enables.items() for rising in (True, False)
+             for moment in crossings(time, values, level, rising, stop=start)]
+    if not steps:
+        raise MeasureError(f"no step of {', '.join(enables)} before the window; did the decoder run?")
+    gap = start - max(steps)
+    if gap < SETTLE_S:
+        raise MeasureError(f"the window opens {1e9 * gap:.2f} ns after the last enable step, under {1e9 * SETTLE_S:.0f} ns")
+    return gap
+
 def post_main(name, description, figures, needs_decoder=False):
     """Command line of a deck's post script: read NAME.raw (or the given file), print its figures.
 
     Returns the exit status, 1 on any reading or measuring failure. needs_decoder also fails a run
     whose log shows that ngspice could not open the decoder's compiled RTL.
     """
-    import argparse
-    import os
-    from pathlib import Path
-
     from polar_pa import raw
 
     parser = argparse.ArgumentParser(description=description)

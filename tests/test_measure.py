@@ -153,3 +153,20 @@ def test_post_main_prints_each_figure_of_a_good_raw_file(monkeypatch, tmp_path, 
     status = measure.post_main("power", "", lambda vectors: {"peak_v": float(max(vectors["v(a)"]))})
     assert status == 0
     assert capsys.readouterr().out == "peak_v = 3\n"
+
+
+@pytest.mark.parametrize("late", ["first", "second"])
+def test_check_settled_times_the_latest_step_of_either_enable(late):
+    time = np.linspace(0, 40e-9, 4001)
+    early = np.where(time > 5e-9, 1.2, 0.0)
+    later = np.where(time > 12e-9, 1.2, 0.0)
+    enables = {"first": later if late == "first" else early, "second": later if late == "second" else early}
+    assert measure.check_settled(time, enables, 0.6, 30e-9) == pytest.approx(18e-9, abs=2e-11)
+    with pytest.raises(measure.MeasureError, match="under 16 ns"):
+        measure.check_settled(time, enables, 0.6, 26e-9)
+
+
+def test_check_settled_fails_without_a_step():
+    time = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(measure.MeasureError, match="did the decoder run"):
+        measure.check_settled(time, {"en": np.full_like(time, 1.2)}, 0.6, 30e-9)
