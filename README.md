@@ -74,7 +74,8 @@ HOME. It passed in 3905 s (65 minutes) on 8 cores: pa_array's configuration ende
 (DRC, LVS, extraction, its output row and both planted faults), and polar_pa's in SIGNOFF OPEN,
 with every failing row on the pending list and its decoder fault caught. The run is over the hour
 that CI aims at, and that is on the pending list. The commits after 0468ea2 change documents and
-plots only.
+plots, and fold the full and power benches' settle checks into one function (their post scripts,
+rerun on that CI run's raw files, print the same figures).
 
 CPU time of each bench: the sweep 72, 66 and 75 minutes at tt, slow and fast (three segments each),
 the model bench 26, 26 and 22, and the back-off bench 8, from the benches' own accounting in that
